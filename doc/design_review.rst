@@ -1,0 +1,87 @@
+.. ===========================================================================
+.. design_review.rst  --  plan review findings and their coverage
+.. ===========================================================================
+
+=============================
+sourwood-sense design review
+=============================
+
+1. Findings
+===========
+
+The channel plan was reviewed before design by reviewers who had no part in
+it. Each finding was worked by hand against the plan and the kit's model
+files. The table gives the failing case, its severity, the fix and the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Trim range sized for 800 kOhm rather than the search target, so the
+       search saturated at fast (gain error -4.3 to -5.7 %) and overshot at
+       slow (+4.7 %).
+     - serious
+     - Rbase 540 kOhm with closed gates, top code 1.37 MOhm at nominal sheet.
+       The half step grows to 2.24 % at slow.
+     - Rows ``function`` and ``gain_error``; the trim bench prints ``code``
+       and ``sat``.
+   * - 2
+     - 10 kOhm closed gates made the 01111 to 10000 carry 56 kOhm against a
+       31 kOhm step (5.6 % residual).
+     - serious
+     - Closed gates of at most 2 kOhm at slow, every carry within a quarter
+       step.
+     - ``make trim-sweep`` (all 32 codes at each corner, recorded in
+       ``doc/results/trim_sweep.txt``); row ``gain_error``.
+   * - 3
+     - A NAND latch after a PMOS StrongARM reads Q = Qb = 1 after reset, so
+       every trial bit is kept and the code ends at 31.
+     - serious
+     - NOR set-reset latch, read half a period after firing.
+     - Bench ``comparator`` (+1 mV and -1 mV at every corner).
+   * - 4
+     - X-Z follower with 2 pF at Z had about 25 degrees of margin.
+     - serious
+     - Margin from a wide M7's own gate-drain capacitance and a first stage
+       of modest gain, no capacitor.
+     - Row ``phase_margin_xz`` at every corner.
+   * - 5
+     - The X offset current dI was left out of the deviation budget, and only
+       3.2 MOhm was budgeted.
+     - serious
+     - Both points budgeted at slow, Voff split as Vos_y 5 mV and Rf*dI
+       3.5 mV.
+     - Row ``deviation`` over 10 seeds at each corner; the trim bench prints
+       ``offset_before_trim_mv``.
+   * - 6
+     - Riso + Ron of 15 kOhm moved the sensor-pin zero above the Y-X
+       crossover (about 31 degrees).
+     - moderate
+     - Riso + Ron held as a value, gate node of M3 and M4 kept small.
+     - Row ``phase_margin_yx`` at every corner.
+   * - 7
+     - The MSB trial at slow and the mux switch-over push the bulk-driven
+       pair to about 0.35 V of forward bias.
+     - moderate
+     - Gate bias set for inputs of 0.1 to 0.7 V at every corner.
+     - Row ``junction_bias`` over the whole trim run at every corner.
+   * - 8
+     - The search schedule was one period short of the logic it described.
+     - moderate
+     - 18-period schedule, the trim bench steps the sensor on ``done``.
+     - Trim bench (steps on ``done``); the logic bench, which is not built
+       yet and is listed in ``signoff/pending``.
+   * - 9
+     - Noise and CPU budgets left out M3, M4 and their loads, and planted
+       faults on mismatch rows.
+     - moderate
+     - Every noise source counted (about 155 uVrms), faults aimed at short
+       benches.
+     - Row ``noise`` at every corner; the CI run time in ``README.md``.
