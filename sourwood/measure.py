@@ -163,23 +163,30 @@ def loop_gain_tian(a, b, c, d):
 
 
 def phase_margin(freq, T):
-    """Return (margin in degrees, crossover in Hz) at the first unity crossing of |T|."""
+    """Return (margin in degrees, crossover in Hz), the smallest over every falling unity crossing of |T|.
+
+    A loop inside an outer loop can start below unity and cross it twice,
+    so every crossing where |T| falls through 1 is judged.
+    """
     freq = np.asarray(freq, float)
     T = np.asarray(T, complex)
 
     if T[0].real <= 0:
         raise ValueError("T is not positive at the lowest frequency; check the probe orientation")
     log_magnitude = np.log(np.abs(T))
-    below = np.nonzero(log_magnitude < 0)[0]
-    if log_magnitude[0] <= 0 or below.size == 0:
+    falling = np.nonzero((log_magnitude[:-1] >= 0) & (log_magnitude[1:] < 0))[0] + 1
+    if falling.size == 0:
         raise ValueError("|T| never crosses 1")
 
-    k = below[0]
-    u = log_magnitude[k - 1] / (log_magnitude[k - 1] - log_magnitude[k])
-    log_fc = math.log(freq[k - 1]) + u * (math.log(freq[k]) - math.log(freq[k - 1]))
     phase = np.degrees(np.unwrap(np.angle(T)))
-    phase_fc = phase[k - 1] + u * (phase[k] - phase[k - 1])
-    return 180.0 + phase_fc, math.exp(log_fc)
+    crossings = []
+    for k in falling:
+        u = log_magnitude[k - 1] / (log_magnitude[k - 1] - log_magnitude[k])
+        log_fc = math.log(freq[k - 1]) + u * (math.log(freq[k]) - math.log(freq[k - 1]))
+        phase_fc = phase[k - 1] + u * (phase[k] - phase[k - 1])
+        margin = (180.0 + phase_fc) % 360.0
+        crossings.append((margin - 360.0 if margin > 180.0 else margin, math.exp(log_fc)))
+    return min(crossings)
 
 
 # -----------------------------------------------------------------------------

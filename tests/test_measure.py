@@ -268,11 +268,23 @@ def shaped_loop(first_phase, last_phase):
 
 
 @pytest.mark.parametrize("first, last", [(-100, -150), (-150, -100)])
-def test_phase_margin_takes_first_crossing(first, last):
+def test_phase_margin_takes_smallest_crossing(first, last):
     freq, T = shaped_loop(first, last)
     margin, fc = phase_margin(freq, T)
-    assert margin == pytest.approx(180 + first, abs=1e-6)
-    assert fc == pytest.approx(10 ** (1 + 1 / 1.5), rel=1e-3)
+    assert margin == pytest.approx(180 + min(first, last), abs=1e-6)
+    worst_fc = 10 ** (1 + 1 / 1.5) if first < last else 10 ** (3 + 1 / 3)
+    assert fc == pytest.approx(worst_fc, rel=1e-3)
+
+
+@pytest.mark.parametrize("late_phase", [-140, 220])
+def test_phase_margin_loop_starting_below_unity(late_phase):
+    freq = np.logspace(0, 5, 5001)
+    log_f = np.log10(freq)
+    magnitude = 10 ** np.interp(log_f, [0, 2, 4, 5], [-1, 0.5, -1, -2])
+    phase = np.interp(log_f, [0, 1.5, 2.3, 5], [10, 90, late_phase, late_phase])
+    margin, fc = phase_margin(freq, magnitude * np.exp(1j * np.radians(phase)))
+    assert margin == pytest.approx(40, abs=1e-6)
+    assert fc == pytest.approx(10 ** (2 + 2 / 3), rel=1e-3)
 
 
 def test_phase_margin_negative_loop_refused():

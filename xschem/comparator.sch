@@ -12,41 +12,41 @@ C {ipin.sym} -300 -80 0 0 {name=p5 lab=inn}
 C {opin.sym} -300 -50 0 0 {name=p6 lab=cmp}
 T {comparator.sch  --  PMOS StrongARM with NOR latch} -40 -260 0 0 0.4 0.4 {}
 T {Tail and input pair} -100 -230 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MTAIL l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MTAIL l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -120 0 0 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -150 0 0 {name=l2 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 -180 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -150 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {Long: its leakage flows through the pair in reset} 90 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MINP l=1u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Weak and long: keeps the pair in weak inversion, low leakage in reset} 90 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MINP l=1u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l5 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {48 um2 each for 0.45 mV sigma, wide for high gm/Id} 90 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MINN l=1u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {96 um2 each: 0.32 mV sigma of the pair, wide for high gm/Id} 90 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MINN l=1u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 -30 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {Regenerative pair} -100 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MCPA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MCPA l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l13 sig_type=std_logic lab=outa}
 C {lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 20 170 0 0 {name=l15 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 20 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {4 um2 and 8 um2: latch offset divided by the pair gain} 90 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MCPB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8 um2 and 16 um2: latch offset divided by the pair gain} 90 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MCPB l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 230 0 0 {name=l17 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 380 200 0 0 {name=l18 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 420 170 0 0 {name=l19 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 420 200 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=MCNA l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=MCNA l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 320 0 0 {name=l21 sig_type=std_logic lab=outa}
 C {lab_pin.sym} -20 350 0 0 {name=l22 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 20 380 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 350 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 350 0 0 {name=MCNB l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 350 0 0 {name=MCNB l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 320 0 0 {name=l25 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 380 350 0 0 {name=l26 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 420 380 0 0 {name=l27 sig_type=std_logic lab=vss}
