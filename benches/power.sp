@@ -13,7 +13,7 @@ rexc   exc_in exc 100
 rsens  exc snsr_pin 800k
 
 * search finished: mid code, half inserted, sensor selected, clock running
-vclkrun clkrun_in 0 pulse(0 {vdd} 50u 20n 20n 50u 100u)
+vclkrun clkrun_in 0 pulse(0 {vdd} 50u 200n 200n 50u 100u)
 rclkrun clkrun_in clk 1k
 
 xdut vdd vss ibias vcm vcmp snsr_pin rref_pin vout clk cmp_en cmp

@@ -23,7 +23,7 @@ bsens  exc snsr_pin i = v(exc, snsr_pin) / (v(since) < 0.25 ? 800k : v(since) < 
 * ----------------------------------------------------------------------------
 * Clock and reset
 * ----------------------------------------------------------------------------
-vclk   clk_in 0 pulse(0 {vdd} 50u 20n 20n 50u 100u)
+vclk   clk_in 0 pulse(0 {vdd} 50u 200n 200n 50u 100u)
 rclk   clk_in clk 1k
 vrst   rst_n  0 pwl(0 0 250u 0 250.02u {vdd})
 

@@ -13,8 +13,8 @@ from pathlib import Path
 UNIT_W = "1e-6"
 UNIT_L = "18.02e-6"
 BASE_UNITS = 20
-SWITCH_N = ("10u", 2)
-SWITCH_P = ("40u", 8)
+SWITCH_N = ("20u", 4)
+SWITCH_P = ("80u", 16)
 WIRE_LOAD = "20f"
 
 # Segments from b (the Y side) to a (the Z side): name, units, parallel,
@@ -109,8 +109,10 @@ def build():
         sheet.mos("nmos", "MN" + name.upper(), x + 60, gate_y, (top, complement, bottom, "vss"), SWITCH_N)
         sheet.mos("pmos", "MP" + name.upper(), x + 60, gate_y + 150, (top, control, bottom, "vdd"), SWITCH_P)
         if name == "half":
-            sheet.text("Closed gate 1.4 kOhm at slow, 0.6 V: the 01111 to 10000 carry stays in a quarter step",
+            sheet.text("Closed gate at most 1.7 kOhm at slow (worst near 0.55 V), so the 01111 to 10000 carry stays in a quarter step",
                        x + 150, gate_y - 20)
+        else:
+            sheet.text("Same gate as the half segment", x + 150, gate_y - 20)
         top = bottom
 
     sheet.wire_load("CWA", 3000, 0, "a")
