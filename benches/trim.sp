@@ -23,7 +23,15 @@ bsens  exc snsr_pin i = v(exc, snsr_pin) / (v(since) < 0.25 ? 800k : v(since) < 
 * ----------------------------------------------------------------------------
 * Clock and reset
 * ----------------------------------------------------------------------------
-vclk   clk_in 0 pulse(0 {vdd} 50u 200n 200n 50u 100u)
+* The clock is made digital and reaches the logic directly. An analog clock
+* read back through an adc_bridge stopped ngspice with "timestep too small"
+* at comparator edges.
+vrate  rate 0 1
+aclock rate clk_d clock_10k
+.model clock_10k d_osc cntl_array=[0 2] freq_array=[10k 10k] duty_cycle=0.5
++ init_phase=180 rise_delay=1n fall_delay=1n
+aclkout [clk_d] [clk_in] clock_out
+.model clock_out dac_bridge out_low=0 out_high={vdd} t_rise=200n t_fall=200n
 rclk   clk_in clk 1k
 vrst   rst_n  0 pwl(0 0 250u 0 250.02u {vdd})
 
@@ -34,7 +42,7 @@ vrst   rst_n  0 pwl(0 0 250u 0 250.02u {vdd})
 .model logic_in   adc_bridge in_low={0.33*vdd} in_high={0.67*vdd} rise_delay=10n fall_delay=10n
 .model logic_out  dac_bridge out_low=0 out_high={vdd} t_rise=50n t_fall=50n
 
-alogic_in  [clk rst_n cmp] [clk_d rst_n_d cmp_d] logic_in
+alogic_in  [rst_n cmp] [rst_n_d cmp_d] logic_in
 alogic     [cmp_d rst_n_d clk_d]
 +          [sat_d done_d en_d half_d sel_d t4_d t3_d t2_d t1_d t0_d] trim_logic
 alogic_out [sat_d done_d en_d half_d sel_d t4_d t3_d t2_d t1_d t0_d]

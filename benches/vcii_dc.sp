@@ -60,22 +60,31 @@ echo "alpha = $&alpha"
 
 * junction bias, follower over 0.1 to 0.7 V
 dc vxt 0.1 0.7 0.01
-let fb_x = vecmax(v(xfix.t2) - v(xt))
+let fb_follower = vecmax(v(xfix.t2) - v(xt))
 let fb_zs = vecmax(v(xfix.t2) - v(zt))
-set fb_follower = "$&fb_x $&fb_zs"
+if fb_zs > fb_follower
+  let fb_follower = fb_zs
+end
+set fb_follower = "$&fb_follower"
 
 * junction bias, Y-X input at vcm -+0.15 V
 alter vxt dc = 0.6
 dc vcmt 0.45 0.75 0.01
-let fb_ys = vecmax(v(xfix.t1) - v(yt))
+let fb_buffer = vecmax(v(xfix.t1) - v(yt))
 let fb_cm = vecmax(v(xfix.t1) - v(vcmt))
-let fb = fb_ys
-foreach value $fb_follower $&fb_cm
-  if $value > fb
-    let fb = $value
-  end
+if fb_cm > fb_buffer
+  let fb_buffer = fb_cm
 end
+let fb_follower = $fb_follower
+let fb = fb_buffer
+if fb_follower > fb
+  let fb = fb_follower
+end
+let fb_follower_mv = 1e3*fb_follower
+let fb_buffer_mv = 1e3*fb_buffer
 let forward_bias_mv = 1e3*fb
+echo "fb_follower_mv = $&fb_follower_mv"
+echo "fb_buffer_mv = $&fb_buffer_mv"
 echo "forward_bias_mv = $&forward_bias_mv"
 .endc
 .end

@@ -1,4 +1,4 @@
-* vcii_loop.sp -- Y-X and X-Z loop gain by double injection
+* vcii_loop.sp -- loop gain of both VCII loops and the filter pole
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -34,12 +34,25 @@ let pm_yx_deg = 360
 let r1_values = vector(2)
 let r1_values[0] = 800k
 let r1_values[1] = 3.2meg
+let pole_values = vector(2)
 let index = 0
 
 while index < 2
   let r1_now = r1_values[index]
   alter r1 = $&r1_now
   op
+
+  * filter pole, exc to z with both loops closed
+  alter vexc acmag = 1
+  ac dec 100 10 1meg
+  alter vexc acmag = 0
+  let response = db(v(z)/v(exc))
+  let response = response - response[0]
+  let pole_hz = 0
+  meas ac pole_hz when response=-3 fall=1
+  let pole_values[index] = pole_hz
+  let fp = pole_hz/1e3
+  echo "pole_khz_r1_$&index = $&fp"
 
   * Y-X loop
   alter vpy acmag = 1
@@ -90,6 +103,10 @@ while index < 2
   let index = index + 1
 end
 
+let pole_khz = pole_values[0]/1e3
+let pole_shift_pct = 100*abs(pole_values[1] - pole_values[0])/pole_values[0]
+echo "pole_khz = $&pole_khz"
+echo "pole_shift_pct = $&pole_shift_pct"
 echo "pm_yx_deg = $&pm_yx_deg"
 echo "pm_xz_deg = $&pm_xz_deg"
 .endc

@@ -37,7 +37,15 @@ xtrim  vdd vss z y t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b h hb trim_array
 xcapx  x vcm cap_x
 
 * decision
-xcmp   vdd vss gclk z vcmp cmpl comparator
+* Both comparator inputs sit behind 1 MOhm with 2.8 pF, so the StrongARM's
+* kickback lands on equal local capacitors as common mode and reaches Z only
+* slowly. A direct connection moved Z by over 100 mV at firing, which gave
+* wrong LSB decisions and pushed the follower's bulk junction past 0.3 V.
+xrkz   z     zk     vss rhigh w=0.5e-6 l=308e-6 m=1 b=0
+xckz   zk    vss    cap_cmim w=43.2e-6 l=43.2e-6 m=1
+xrkr   vcmp  vcmpk  vss rhigh w=0.5e-6 l=308e-6 m=1 b=0
+xckr   vcmpk vss    cap_cmim w=43.2e-6 l=43.2e-6 m=1
+xcmp   vdd vss gclk zk vcmpk cmpl comparator
 xbc    cmp cmpl vdd vss sg13g2_buf_1
 .ends channel_core
 

@@ -150,3 +150,28 @@ C {lab_pin.sym} 880 900 0 0 {name=l86 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 920 930 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 900 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {Small logic load only} 990 880 0 0 0.2 0.2 {}
+C {capa.sym} 1300 50 0 0 {name=CWXA m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1300 20 0 0 {name=lw0 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 1300 80 0 0 {name=lw1 sig_type=std_logic lab=vss}
+C {capa.sym} 1500 50 0 0 {name=CWXB m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1500 20 0 0 {name=lw2 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1500 80 0 0 {name=lw3 sig_type=std_logic lab=vss}
+C {capa.sym} 1700 50 0 0 {name=CWQ m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1700 20 0 0 {name=lw4 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1700 80 0 0 {name=lw5 sig_type=std_logic lab=vss}
+C {capa.sym} 1900 50 0 0 {name=CWQB m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1900 20 0 0 {name=lw6 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 1900 80 0 0 {name=lw7 sig_type=std_logic lab=vss}
+C {capa.sym} 2100 50 0 0 {name=CWMQ m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2100 20 0 0 {name=lw8 sig_type=std_logic lab=mq}
+C {lab_pin.sym} 2100 80 0 0 {name=lw9 sig_type=std_logic lab=vss}
+C {capa.sym} 2300 50 0 0 {name=CWMQB m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2300 20 0 0 {name=lw10 sig_type=std_logic lab=mqb}
+C {lab_pin.sym} 2300 80 0 0 {name=lw11 sig_type=std_logic lab=vss}
+C {capa.sym} 2500 50 0 0 {name=CWT m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2500 20 0 0 {name=lw12 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2500 80 0 0 {name=lw13 sig_type=std_logic lab=vss}
+C {capa.sym} 2700 50 0 0 {name=CWO m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2700 20 0 0 {name=lw14 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 2700 80 0 0 {name=lw15 sig_type=std_logic lab=vss}
+T {wire load estimates on every inner node, which also keep the transient from stalling at the comparator edges} 1300 110 0 0 0.2 0.2 {}
