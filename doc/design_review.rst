@@ -85,3 +85,43 @@ run that covers it.
      - Every noise source counted (about 155 uVrms), faults aimed at short
        benches.
      - Row ``noise`` at every corner; the CI run time in ``README.md``.
+
+2. Second review
+================
+
+A second reading of the plan raised two more cases. Each was checked with the
+shortest simulation that shows it. The table gives the result and the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Result and fix
+     - Covered by
+   * - 10
+     - With M3 and M4 as the Y-X output stage, the large matched gate node
+       and the 10 pF sensor pin behind Riso leave two slow poles, so margin,
+       pole shift and matching cannot be met together.
+     - serious
+     - Held for the plan: 22 degrees at tt in the block bench. Joining Rf on
+       the mux side of Riso gave the same margin for the same Riso, and
+       50 degrees needed Riso near 300 kOhm, so that fix was not taken. A
+       small M8 on the first-stage output now drives Y into a diode M3, and
+       M4 mirrors it to X under a cascode M16, which keeps the loop's gate
+       node small while M3 and M4 stay large. The Y-X margin is 61 to
+       64 degrees. The pole shift (3.78 % at tt) and the deviation over
+       mismatch (13.3 mV) are still open.
+     - Rows ``phase_margin_yx``, ``pole_shift`` and ``deviation``; the last
+       two are in ``signoff/pending``.
+   * - 11
+     - The loop bench named no sensor value, and the follower's margin is
+       worse at 3.2 MOhm, where M7 carries less current.
+     - moderate
+     - Held, but smaller than estimated: at tt the X-Z margin is 51.1 degrees
+       at 800 kOhm and 49.9 degrees at 3.2 MOhm. The loop bench runs both
+       loops at both values and every value is judged.
+     - Rows ``phase_margin_xz`` and ``phase_margin_yx`` (loop bench).

@@ -90,27 +90,15 @@ def edited_case(tmp_path, line_number, new_line):
     return path
 
 
-def test_reader_short_line(tmp_path):
-    path = edited_case(tmp_path, 5, " 1.0e-4  2.0e-4  1.0e-4")
-    with pytest.raises(WrdataError, match=":6: 3 columns"):
-        read_wrdata(path, 2)
-
-
-def test_reader_non_numeric(tmp_path):
-    path = edited_case(tmp_path, 7, " 1.0e-4  2.0e-4  1.0e-4  0.5v")
-    with pytest.raises(WrdataError, match=":8: non-numeric"):
-        read_wrdata(path, 2)
-
-
-def test_reader_not_finite(tmp_path):
-    path = edited_case(tmp_path, 3, " 1.0e-4  nan  1.0e-4  0.5")
-    with pytest.raises(WrdataError, match=":4: value is not finite"):
-        read_wrdata(path, 2)
-
-
-def test_reader_blank_line_inside(tmp_path):
-    path = edited_case(tmp_path, 10, "")
-    with pytest.raises(WrdataError, match="blank line"):
+@pytest.mark.parametrize("row, text, message", [
+    (5, " 1.0e-4  2.0e-4  1.0e-4", ":6: 3 columns"),
+    (7, " 1.0e-4  2.0e-4  1.0e-4  0.5v", ":8: non-numeric"),
+    (3, " 1.0e-4  nan  1.0e-4  0.5", ":4: value is not finite"),
+    (10, "", "blank line"),
+])
+def test_reader_garbled_line(tmp_path, row, text, message):
+    path = edited_case(tmp_path, row, text)
+    with pytest.raises(WrdataError, match=message):
         read_wrdata(path, 2)
 
 

@@ -1,0 +1,200 @@
+.. ===========================================================================
+.. datasheet.rst  --  sourwood-sense channel datasheet
+.. ===========================================================================
+
+==========================
+sourwood-sense datasheet
+==========================
+
+1. Design
+=========
+
+The channel is the type-1 first-order low-pass of the VCII filter family
+(Jaikla et al., "Reconfigurable Voltage-Mode First-Order Multifunction Filter
+Employing Second-Generation Voltage Conveyor (VCII) With Complete Standard
+Functions and Electronically Controllable Modification", Section II-C). The
+thermistor R1 runs from the excitation to Y, the trimmed feedback resistor Rf
+from Z to Y, and 20 pF from X to the common mode. A current entering Y is drawn
+out of X, and X integrates until no current enters Y, so
+
+.. code-block:: text
+
+   Vout = vcm - (Rf/R1) * Vexc          fp = alpha*beta / (2*pi*C*Rf*)
+   Rf*  = Rf + r_y*(1 + Rf/R1)
+
+The DC gain depends on Rf/R1 alone. Alpha, beta and r_y move only the pole.
+
+The VCII is bulk-driven. Its Y-X current buffer and X-Z follower are each a
+closed-loop two-stage amplifier with no compensation capacitor, and each
+input is a tailed PMOS pair whose signal drives the n-well while the gates sit
+at a bias. In the Y-X buffer the first stage drives a small NMOS (M8) that
+sinks the Y current into a diode M3. M4 mirrors M3 under a cascode M16, a copy
+of M8, to give the high-impedance X terminal. The loop's own gate node is M8's,
+so it stays small while M3 and M4 are large for matching. The follower's
+output device M7 drives Z, and the follower takes its margin from the dominant
+pole at M7's gate.
+
+A 5-bit successive-approximation search trims Rf against the external
+800 kOhm reference. The mux puts the reference on Y, and the comparator tests
+Z against vcmp = vcm - 0.3 V. The half-step segment is shorted during the
+search and inserted at its end, so the residual is half a step.
+
+2. Pins
+=======
+
+The channel subcircuit ``channel`` in ``spice/channel.spice`` has these pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - ibias
+     - input
+     - 250 nA into the bias mirror
+   * - vcm
+     - input
+     - 0.6 V common mode, VCII reference and bottom plate of C
+   * - vcmp
+     - input
+     - comparator level, vcm - 0.3 V
+   * - snsr, rref
+     - analog
+     - sensor pin and reference-resistor pin, 10 pF each on the board
+   * - vout
+     - output
+     - Z, drives the 2 pF ADC sampling capacitor
+   * - clk, cmp_en
+     - input
+     - 10 kHz trim clock and comparator clock enable (kit AND gate inside)
+   * - cmp
+     - output
+     - comparator decision, high when vout is above vcmp
+   * - trim4 to trim0, half, sel_ref
+     - input
+     - trim code, half-step segment, reference select (kit cells inside)
+
+3. Blocks
+=========
+
+Each leaf cell is one xschem schematic with the reason for every size beside
+the device. The table gives the main sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - bias_mirror
+     - NMOS diode at 250 nA, 100 nA PMOS reference ``vpb``, 100 nA NMOS gate
+       bias ``vgp``; no self-biased loop, so no start-up circuit
+   * - vcii
+     - Y-X: 300 nA tail, bulk-driven pair 48u/4u, mirror 0.5u/20u, M8 and M16
+       4u/2u, M3 and M4 10u/40u. X-Z: 50 nA tail, pair 1.5u/8u with gates at
+       vss, mirror 0.5u/4u, M7 32u/20u with an 800 nA load
+   * - mux
+     - transmission gates 20u and 80u, parking gates on the idle pin, Riso
+       rppd 0.5u by 58.65u (Riso + Ron = 30.0 kOhm at tt)
+   * - trim_array
+     - 53 rhigh unit strips of 26.8 kOhm (1u by 18.02u): Rbase of 20 units,
+       bit k of 2^k units, half step of two units in parallel; gates 20u and
+       80u
+   * - comparator
+     - PMOS-input StrongARM (pair 96u/1u) with a NOR set-reset latch
+   * - cap_x
+     - 16 cap_cmim units of 28.82 um square, 20.0 pF at tt
+
+In the channel both comparator inputs sit behind 1 MOhm of rhigh with 2.8 pF
+of cap_cmim. The kickback of the StrongARM then lands on equal capacitors as
+common mode and reaches Z only slowly.
+
+4. Trim sequence
+================
+
+The search runs on the 10 kHz clock as the table gives. Period 0 starts on
+the first rising edge after reset release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Periods
+     - Action
+   * - 0 to 1
+     - reference selected, code 0, half shorted, Z settles
+   * - 2 + 3k
+     - trial bit 4 - k set on the rising edge
+   * - 3 + 3k
+     - cmp_en set on the falling edge
+   * - 4 + 3k
+     - comparator fired on the falling edge, cmp_en cleared
+   * - 5 + 3k
+     - cmp sampled, bit kept when cmp = 1, next trial set
+   * - 17
+     - half inserted, done and sat set, sensor selected
+
+The search takes 18 periods. The trim bench steps the sensor on ``done``.
+
+5. Offset, gain error and area
+==============================
+
+The output offset before trim is read in the trim bench with zero
+excitation, code 0 and the reference selected (``offset_before_trim_mv``,
+``signoff run signoff/channel.toml``, schematic). It is 1.4 mV at tt,
+4.1 mV at slow and -4.9 mV at fast, and up to 18.8 mV (tt), 25.7 mV (slow) and
+13.9 mV (fast) in magnitude over the 10 mismatch samples. The gain error after
+trim is given in the README's table of results.
+
+No layout is drawn yet, so no area is reported. cap_x alone is 13,290 um2 of
+cap_cmim, and the two comparator input capacitors add 3,730 um2.
+
+6. Verification
+===============
+
+Every row of the specification is judged by ``signoff run`` on
+``signoff/channel.toml`` at the corners tt, slow and fast. The benches are
+listed in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Figures
+   * - trim
+     - supply ramp, zero-excitation offset, trim search through d_cosim, then
+       R1 = 800k, 1.6M and 3.2M stepped on done
+     - gain_error_pct, deviation_mv (twice), forward_bias_mv, code, sat,
+       offset_before_trim_mv
+   * - pole
+     - DC trim search in the control block, AC at 800k and 3.2M
+     - pole_khz, pole_shift_pct
+   * - loop
+     - DC trim search, Tian's probes at ys and zs, at 800k and 3.2M
+     - pm_yx_deg, pm_xz_deg (each value judged)
+   * - noise
+     - DC trim search, ``.noise`` at 800k from 10 Hz to 10 kHz
+     - noise_uvrms
+   * - power
+     - transient with the trim idle and the clock running
+     - power_uw (supply and bench reference)
+   * - thd
+     - DC trim search, 1 kHz tone, THD from the last whole periods
+     - thd_db
+   * - comparator
+     - fires at +1 mV and -1 mV, reads cmp half a period later
+     - cmp_pos, cmp_neg, idle current
+   * - trim_sweep
+     - trim array alone, all 32 codes (``make trim-sweep``)
+     - r_code0_kohm, lsb_kohm, worst_step_lsb, monotonic, gate_kohm
+
+The noise bench gives the estimate of a continuous-time circuit from
+``.noise``. Transient runs carry no device noise.
+
+The comparator rests in its evaluate state when the enable stops the clock,
+because the kit AND gate holds the gated clock low. It then draws 17 nA at tt
+and 232 nA at fast (comparator bench), against 0.65 nA and 25 nA in reset.
+The power row at tt includes this current.

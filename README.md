@@ -1,0 +1,82 @@
+# sourwood-sense
+
+sourwood-sense is a trimmed resistive-sensor front end for the battery-thermistor pin of a charger PMIC, in IHP SG13G2 with sg13_lv devices. The thermistor is the input resistor R1 of a first-order low-pass built on a bulk-driven second-generation voltage conveyor (VCII), after the type-1 circuit of Jaikla et al., "Reconfigurable Voltage-Mode First-Order Multifunction Filter Employing Second-Generation Voltage Conveyor (VCII) With Complete Standard Functions and Electronically Controllable Modification", IEEE Access, Section II-C. The output is vcm - (Rf/R1)·Vexc with a pole near 10 kHz set by C and Rf alone, and the low-impedance Z terminal drives the ADC's 2 pF sampling capacitor directly. A 5-bit rhigh array trims Rf against an external 800 kOhm reference with a StrongARM comparator and a successive-approximation search written in SystemVerilog, which runs inside ngspice through d_cosim and Verilator.
+
+The whole channel is at transistor level. Leaf cells are xschem schematics (`xschem/`), and the channel above them is SPICE (`spice/channel.spice`).
+
+```
+ exc --R1-- snsr --+                       +--[trim_array Rf]--+
+ exc -Rref-- rref -+-[mux]--Riso-- y ------+                   |
+                                           [vcii]  x --[cap_x 20p]-- vcm
+              ibias --[bias_mirror]--------+  z ----+----------+---- vout (2 pF ADC)
+                                                    +-RC-[comparator]-RC- vcmp
+                                                           |
+                                   clk, cmp_en -[and2]-----+   cmp --> trim_search.sv
+                                                                      (d_cosim, Verilator)
+```
+
+## 1. Results
+
+The figures below are the worst over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and over 10 fixed-seed mismatch samples at each corner where a row has them. Every figure comes from `signoff run signoff/channel.toml` on the schematic (no layout is drawn yet).
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Gain error after trim, typical corner | within ±4 % | +0.35 % | tt | met |
+| Gain error after trim, every corner | within ±4 % | -1.88 % | slow | met |
+| Gain error after trim, mismatch | within ±4 % | -2.05 % | slow sample 9 | met |
+| Deviation at 1.6 and 3.2 MOhm, mismatch | at most 12 mV | 13.26 mV | fast sample 8 | missed, pending |
+| Bulk junction forward bias over the trim run | at most 300 mV | 269 mV | slow | met |
+| Pole after trim | 7 to 14 kHz | 9.85 to 13.17 kHz | fast | met |
+| Pole shift, 800 kOhm to 3.2 MOhm | at most 3 % | 3.78 % | tt | missed, pending |
+| Phase margin, X-Z loop with 2 pF | at least 50 deg | 49.3 deg | fast | missed, pending |
+| Phase margin, Y-X loop with 10 pF pin | at least 50 deg | 61.2 deg | tt | met |
+| Output noise, 10 Hz to 10 kHz | at most 250 uVrms | 198 uVrms | fast | met |
+| Power at 1.2 V, tt, 27 C, trim idle | at most 4 uW | 2.61 uW | tt | met |
+| THD, 200 mVpp at 1 kHz on 150 mV (stretch) | at most -46 dB | -57.9 dB | fast | met |
+| Pole shift (stretch) | at most 1 % | 3.78 % | tt | missed |
+| Model pole against transistors | at most 5 % | | | not built, pending |
+| Logic bench, reset test, flow slack and routing | | | | not built, pending |
+
+Every unmet row and every part not built yet is listed with its reason in `signoff/pending`, which CI prints. The design failures met so far are in `doc/failures.rst`, and the findings of the plan review with the run that covers each are in `doc/design_review.rst`.
+
+## 2. Running it
+
+Two commands set up a fresh machine and run it, from the project's root, as root (they install Debian and Python packages):
+
+| Purpose | Command |
+|---|---|
+| Main job: build, then one trim search of the whole channel at the typical corner | `bash .ci/setup && make trim` |
+| Tests: build, pytest, then `signoff run` on every configuration in `signoff/` | `bash .ci/setup && make test` |
+
+`.ci/run` is the second command. A whole CI run took about 4 minutes on 8 cores (see section 4). Other targets are `make trim-sweep` (all 32 trim codes at each corner, recorded in `doc/results/trim_sweep.txt`) and `make blocks` (VCII block benches and the rhigh check, recorded in `doc/results/blocks.txt`).
+
+## 3. Tools
+
+The project needs these tools on the machine, and `.ci/setup` stops if one is missing:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: runs the benches at every corner and holds each figure to the specification |
+| ngspice 45 with XSPICE, OSDI, d_cosim and `vlnggen` | every simulation |
+| Verilator | builds the trim logic into the shared object that d_cosim loads |
+| Icarus Verilog | the logic's reset test (not written yet) |
+| xschem | netlists the leaf cells with the PDK's xschemrc |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models, xschem symbols and standard cells |
+| Python 3 with numpy and pytest | measurement code (`sourwood/`) and its tests |
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this release candidate, and SIGNOFF FAIL means that a check failed outside that list.
+
+## 4. Layout of the project
+
+The table lists where each part lives.
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells: bias_mirror, vcii, mux, trim_array, comparator, cap_x |
+| `scripts/` | generators of the regular schematics (`gen_vcii.py`, `gen_trim_array.py`) |
+| `spice/channel.spice` | the channel, hand-written |
+| `rtl/trim_search.sv`, `mk/logic.mk` | trim search logic and its d_cosim build |
+| `benches/` | ngspice decks run by `signoff` |
+| `sourwood/`, `tests/` | measurement code (THD, loop gain by Tian's method, pole) and its pytest tests |
+| `signoff/` | configuration, the locked limits and the pending list |
+| `doc/` | datasheet, failures, design review, recorded results |
