@@ -11,7 +11,7 @@ NETLISTS   := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist clean test trim trim-sweep blocks crossings
+.PHONY: all netlist clean test trim trim-sweep blocks plots
 
 all: netlist logic
 
@@ -51,9 +51,16 @@ blocks: netlist
 	  signoff sim signoff/channel.toml $$bench --corner $$corner 2>&1 || echo "run failed at $$corner"; \
 	done; done; } | tee doc/results/blocks.txt
 
+# Datasheet plot of one trim run at typical
+plots: all
+	@mkdir -p doc/plots
+	signoff sim signoff/channel.toml trim --corner tt --samples 0
+	PYTHONPATH=. python3 scripts/plot_trim.py $(BUILD)/signoff/channel.sim.trim/spec/trim/tt/trim_wave.txt doc/plots/trim_tt.png
+
 # Tests: measurement code, then every sign-off configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
+	@echo "== signoff/pending"; cat signoff/pending
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

@@ -70,6 +70,7 @@ set noaskquit
 save vout exc vcm done sat trim4 trim3 trim2 trim1 trim0 cmp cmp_en
 + v(xdut.xcore.xvcii.t1) v(xdut.xcore.xvcii.t2) v(xdut.y) v(xdut.xcore.x)
 tran 0.5u 2.9m
+wrdata trim_wave.txt v(vout) v(done) v(cmp_en) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * untrimmed output offset, zero excitation, code 0
 let out_offset = v(vout) - v(vcm)

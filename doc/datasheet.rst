@@ -137,6 +137,12 @@ the first rising edge after reset release.
      - half inserted, done and sat set, sensor selected
 
 The search takes 18 periods. The trim bench steps the sensor on ``done``.
+The figure shows one trim run at tt on the schematic (``make plots``, which
+runs ``signoff sim signoff/channel.toml trim --corner tt --samples 0``): the
+trial codes 16, 8, 12, 10 and 11, the comparator enable pulses, and vout at
+R1 = 800 kOhm, 1.6 MOhm and 3.2 MOhm after ``done``.
+
+.. image:: plots/trim_tt.png
 
 5. Offset, gain error and area
 ==============================

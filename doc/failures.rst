@@ -27,14 +27,52 @@ table gives the symptom, the cause and the fix.
    * - First-stage outputs pinned near 0.03 to 0.06 V at fast.
      - lv NMOS mirrors of 2u/4u ran at 0.086 V of Vgs at fast.
      - Long mirrors of 1u/10u (0.144 V at fast).
-   * - Both VCII loops miss 50 degrees of phase margin (channel at tt: Y-X
-       20 degrees, X-Z 25 degrees).
-     - Each loop has two high-impedance poles below crossover: the gate of
+   * - Both VCII loops missed 50 degrees of phase margin in the first cut
+       (channel at tt: Y-X 20 degrees, X-Z 25 degrees).
+     - Each loop had two high-impedance poles below crossover: the gate of
        the large matched M3 and M4 (or M7) against the 10 pF sensor pin
        behind Riso (or against Z with 2 pF).
-     - Open. Moving Rf to the mux side of Riso gave the same margin for the
-       same Riso, and 50 degrees needed Riso near 300 kOhm, which breaks the
-       pole shift. The row stays in ``signoff/pending``.
+     - Moving Rf to the mux side of Riso gave the same margin for the same
+       Riso, and 50 degrees needed Riso near 300 kOhm, which breaks the pole
+       shift. The Y-X loop was rebuilt as below.
+
+   * - The first comparator (12u/4u pair, 2u/0.5u latch) had an offset of
+       about 3.5 mV sigma over 10 seeds at tt.
+     - Small input pair and latch devices.
+     - A 96u/1u pair in weak inversion and an 8u/1u and 8u/2u latch, 0.64 mV
+       sigma.
+   * - Minimum-length tail and reset devices leaked 30 to 70 nA at fast.
+     - Short-channel off current at 85 C.
+     - Longer tail (2u/2u) and reset (0.5u/0.5u) devices.
+   * - A 10u/40u trim gate met 2 kOhm at 0.6 V but reached 3.3 kOhm near
+       0.55 V at slow.
+     - The first sweep missed the worst point between its samples.
+     - 20u/80u gates, checked over 0.1 to 0.65 V in fine steps.
+   * - In the channel the trim search kept the LSB with Z 5 mV below vcmp,
+       and the code ended one step high (gain error +3.2 % at tt).
+     - The StrongARM's kickback moved Z by about 100 mV at firing, while
+       vcmp, fed through 1 kOhm, recovered at once.
+     - Both comparator inputs sit behind 1 MOhm with 2.8 pF, so the kickback
+       is common mode. The gain error at tt is now +0.35 %.
+   * - The follower's bulk junction reached 387 mV of forward bias at slow.
+     - The same kickback pulled Z to -19 mV at the MSB firing.
+     - The input isolation above, 269 mV at slow.
+   * - The Y-X loop could not cross over with a small gate node while M3 and
+       M4 were large enough to match.
+     - The output device of the loop was the matched device.
+     - A small M8 drives Y into a diode M3, and M4 mirrors it under a cascode
+       M16. Without M16, beta was 1.096 because M4's drain sat at X.
+   * - A wide, short M7 for pole splitting by its own gate-drain
+       capacitance left its gate at 0 to 40 mV, and alpha fell to 0.3 to 0.5.
+     - With the X-Z pair's gates at vss, the first-stage output has a window
+       of about 0.1 to 0.145 V at fast.
+     - The follower takes its margin from the dominant pole at M7's gate
+       (32u/20u). See the open row below.
+   * - X-Z margin 49.3 degrees at fast and pole shift 3.78 % at tt in the
+       channel.
+     - The same X-Z bandwidth sets the margin and the follower's phase lag at
+       10 kHz, which changes with the Rf current in M7.
+     - Open, in ``signoff/pending``.
 
 2. Benches and tools
 ====================
@@ -91,6 +129,22 @@ changed a limit.
    * - A missing shared object left every logic output at 0 with exit 0.
      - d_cosim only prints a message.
      - The trim bench measures the rise of ``done``, so that the run fails.
+   * - Trim runs stopped with "timestep too small" at comparator edges, in
+       up to 9 of 33 runs.
+     - The analog clock was read back by an adc_bridge at the same instant
+       as the comparator switched, and the comparator's inner nodes had no
+       capacitance.
+     - The clock is made digital (d_osc) and reaches the logic directly,
+       every inner comparator node has a wire-load estimate, and the
+       simulator runs with ``chgtol=1e-15``.
+   * - Two mismatch runs at slow stopped with "timestep too small" during the
+       supply ramp.
+     - Nodes that float while the supply is low.
+     - ``rshunt=1e12`` in the simulator options, far above every impedance
+       of the channel.
+   * - The vcii_dc bench under-reported the follower's forward bias.
+     - Two terms were set as one quoted word, so one was never compared.
+     - Plain comparisons, and each term printed.
    * - wrdata wrote one row for a vector named ``c``.
      - ``c`` is ngspice's speed-of-light constant.
      - The probe vectors are named ``va vb vc vd``.
