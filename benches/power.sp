@@ -25,13 +25,19 @@ xdut vdd vss ibias vcm vcmp snsr_pin rref_pin vout clk cmp_en cmp
 set noaskquit
 alter vt4 dc = $&vdd_level
 alter vhalf dc = $&vdd_level
-save vout i(vsupply) i(vbiasrail)
+save vout exc rref_pin i(vsupply) i(vbiasrail) i(vcommon) i(vlevel)
 tran 0.5u 1.5m
 
-* supply and bench reference, averaged over 1 ms after settling
+* Supply and bench reference, plus the channel's own vcm and vcmp currents
+* counted as if drawn from vdd, averaged over 1 ms after settling. The parked
+* reference pin returns excitation current into vcm, which is added back so
+* that it does not hide the channel's draw.
 let supply = -(i(vsupply) + i(vbiasrail))
+let parked = (v(exc) - v(rref_pin))/800k
+let references = abs(parked - i(vcommon)) + abs(i(vlevel))
 meas tran current avg supply from = 0.5m to = 1.5m
-let power = 1e6*vdd_level*current
+meas tran reference_current avg references from = 0.5m to = 1.5m
+let power = 1e6*vdd_level*(current + reference_current)
 echo "power_uw = $&power"
 .endc
 .end

@@ -32,7 +32,7 @@ sinks the Y current into a diode M3. M4 mirrors M3 under a cascode M16, a copy
 of M8, to give the high-impedance X terminal. The loop's own gate node is M8's,
 so it stays small while M3 and M4 are large for matching. The follower's
 output device M7 drives Z, and the follower takes its margin from the dominant
-pole at M7's gate.
+pole at M7's gate, with the second pole at Z lifted by a resistive load.
 
 A 5-bit successive-approximation search trims Rf against the external
 800 kOhm reference. The mux puts the reference on Y, and the comparator tests
@@ -94,11 +94,12 @@ the device. The table gives the main sizes.
        bias ``vgp``; no self-biased loop, so no start-up circuit
    * - vcii
      - Y-X: 300 nA tail, bulk-driven pair 48u/4u, mirror 0.5u/20u, M8 and M16
-       4u/2u, M3 and M4 10u/40u. X-Z: 50 nA tail, pair 1.5u/8u with gates at
-       vss, mirror 0.5u/4u, M7 32u/20u with an 800 nA load
+       4u/2u, M3 and M4 10u/40u, loads M11 and M12 5u/8u. X-Z: 50 nA tail,
+       pair 1.5u/8u with gates at vss, mirror 0.5u/4u, M7 20u/12.5u with an
+       800 nA load
    * - mux
      - transmission gates 20u and 80u, parking gates on the idle pin, Riso
-       rppd 0.5u by 58.65u (Riso + Ron = 30.0 kOhm at tt)
+       rppd 0.5u by 58.65u, sized for Riso + Ron of 30 kOhm at tt
    * - trim_array
      - 53 rhigh unit strips of 26.8 kOhm (1u by 18.02u): Rbase of 20 units,
        bit k of 2^k units, half step of two units in parallel; gates 20u and
@@ -106,11 +107,13 @@ the device. The table gives the main sizes.
    * - comparator
      - PMOS-input StrongARM (pair 96u/1u) with a NOR set-reset latch
    * - cap_x
-     - 16 cap_cmim units of 28.82 um square, 20.0 pF at tt
+     - 16 cap_cmim units of 28.82 um square, sized for 20 pF at tt
 
 In the channel both comparator inputs sit behind 1 MOhm of rhigh with 2.8 pF
 of cap_cmim. The kickback of the StrongARM then lands on equal capacitors as
-common mode and reaches Z only slowly.
+common mode and reaches Z only slowly. A 750 kOhm rhigh from Z to vcm lowers
+the resistance at Z, which lifts the follower's second pole above its
+crossover. It carries no current into Y, so the gain is unchanged.
 
 4. Trim sequence
 ================
@@ -149,9 +152,9 @@ R1 = 800 kOhm, 1.6 MOhm and 3.2 MOhm after ``done``.
 
 The output offset before trim is read in the trim bench with zero
 excitation, code 0 and the reference selected (``offset_before_trim_mv``,
-``signoff run signoff/channel.toml``, schematic). It is 1.4 mV at tt,
-4.1 mV at slow and -4.9 mV at fast, and up to 18.8 mV (tt), 25.7 mV (slow) and
-13.9 mV (fast) in magnitude over the 10 mismatch samples. The gain error after
+``signoff run signoff/channel.toml``, schematic). It is 1.3 mV at tt,
+4.0 mV at slow and -5.3 mV at fast, and up to 15.3 mV (tt), 21.2 mV (slow) and
+13.0 mV (fast) in magnitude over the 10 mismatch samples. The gain error after
 trim is given in the README's table of results.
 
 No layout is drawn yet, so no area is reported. cap_x alone is 13,290 um2 of
@@ -186,7 +189,8 @@ listed in the table.
      - noise_uvrms
    * - power
      - transient with the trim idle and the clock running
-     - power_uw (supply and bench reference)
+     - power_uw (supply, bench reference, and the channel's vcm and vcmp
+       currents counted at vdd)
    * - thd
      - DC trim search, 1 kHz tone, THD from the last whole periods
      - thd_db

@@ -113,15 +113,15 @@ that covers it.
        small M8 on the first-stage output now drives Y into a diode M3, and
        M4 mirrors it to X under a cascode M16, which keeps the loop's gate
        node small while M3 and M4 stay large. The Y-X margin is 61 to
-       64 degrees. The pole shift (3.78 % at tt) and the deviation over
-       mismatch (13.3 mV) are still open.
-     - Rows ``phase_margin_yx``, ``pole_shift`` and ``deviation``; the last
-       two are in ``signoff/pending``.
+       65 degrees, the pole shift at most 2.21 % and the deviation over
+       mismatch at most 10.9 mV.
+     - Rows ``phase_margin_yx``, ``pole_shift`` and ``deviation``.
    * - 11
      - The loop bench named no sensor value, and the follower's margin is
        worse at 3.2 MOhm, where M7 carries less current.
      - moderate
-     - Held, but smaller than estimated: at tt the X-Z margin is 51.1 degrees
-       at 800 kOhm and 49.9 degrees at 3.2 MOhm. The loop bench runs both
-       loops at both values and every value is judged.
+     - Held, but smaller than estimated: before the load at Z was added,
+       the X-Z margin at tt was 51.1 degrees at 800 kOhm and 49.9 degrees at
+       3.2 MOhm. The loop bench runs both loops at both values, and every
+       value is judged.
      - Rows ``phase_margin_xz`` and ``phase_margin_yx`` (loop bench).

@@ -68,11 +68,18 @@ table gives the symptom, the cause and the fix.
        of about 0.1 to 0.145 V at fast.
      - The follower takes its margin from the dominant pole at M7's gate
        (32u/20u). See the open row below.
-   * - X-Z margin 49.3 degrees at fast and pole shift 3.78 % at tt in the
-       channel.
-     - The same X-Z bandwidth sets the margin and the follower's phase lag at
-       10 kHz, which changes with the Rf current in M7.
-     - Open, in ``signoff/pending``.
+   * - X-Z margin 49.3 degrees at fast and pole shift 3.78 % at tt, with the
+       small Y driver and the cascoded X mirror.
+     - The second pole at Z sat near the crossover, because Z sees only Rf
+       and the output resistance of M7 and M15. A larger M7 gate lowered the
+       crossover but raised the pole shift, and more M15 current lifted the
+       crossover with the pole.
+     - 750 kOhm of rhigh from Z to vcm lifts the Z pole, and M7 is 20u/12.5u.
+       Worst figures are 56.2 degrees at slow and 2.21 % at tt.
+   * - Deviation 13.26 mV at fast sample 8.
+     - The mismatch of the 10 um2 loads M11 and M12, and the gds of M12 as X
+       moves with R1, reach Y through Rf.
+     - M11 and M12 are 5u/8u. The worst of 60 values is 10.92 mV.
 
 2. Benches and tools
 ====================

@@ -107,8 +107,10 @@ def vcii(path, size):
           "copy of M8, holds M4 at the drain voltage of M3")
     s.mos("nmos", "M4", 1200, 0, ["d4", "d3", "vss", "vss"], size["w3"], size["l3"],
           "copy of M3 gives the X current")
-    s.mos("pmos", "M11", 800, -400, ["y", "vpb", "vdd", "vdd"], "2.5u", "4u", "250 nA load of M8")
-    s.mos("pmos", "M12", 1200, -400, ["x", "vpb", "vdd", "vdd"], "2.5u", "4u", "250 nA load of M16")
+    s.mos("pmos", "M11", 800, -400, ["y", "vpb", "vdd", "vdd"], "5u", "8u",
+          "250 nA load of M8, long for matching and low gds at X")
+    s.mos("pmos", "M12", 1200, -400, ["x", "vpb", "vdd", "vdd"], "5u", "8u",
+          "250 nA load of M16, its current error reaches Y through Rf")
 
     # X-Z voltage follower
     s.text(0, 240, "X-Z voltage follower")
@@ -133,7 +135,7 @@ def vcii(path, size):
 SIZE = dict(
     wg="1u", lg="4u",
     wt1="3u", wi="48u", li="4u", wm="0.5u", lm="20u", w8="4u", l8="2u", w3="10u", l3="40u",
-    wt2="0.5u", wi2="1.5u", li2="8u", wm2="0.5u", lm2="4u", w7="32u", l7="20u", w15="8u",
+    wt2="0.5u", wi2="1.5u", li2="8u", wm2="0.5u", lm2="4u", w7="20u", l7="12.5u", w15="8u",
 )
 
 if __name__ == "__main__":

@@ -142,8 +142,8 @@ C {devices/lab_pin.sym} 1220 0 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {M4 10u/40u} 1240 -20 0 0 0.2 0.2 {}
 T {copy of M3 gives the X current} 1240 5 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=M11
-l=4u
-w=2.5u
+l=8u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -153,11 +153,11 @@ C {devices/lab_pin.sym} 820 -370 0 0 {name=l47 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 780 -400 2 0 {name=l48 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l50 sig_type=std_logic lab=vdd}
-T {M11 2.5u/4u} 840 -420 0 0 0.2 0.2 {}
-T {250 nA load of M8} 840 -395 0 0 0.2 0.2 {}
+T {M11 5u/8u} 840 -420 0 0 0.2 0.2 {}
+T {250 nA load of M8, long for matching and low gds at X} 840 -395 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=M12
-l=4u
-w=2.5u
+l=8u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -167,8 +167,8 @@ C {devices/lab_pin.sym} 1220 -370 0 0 {name=l51 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1180 -400 2 0 {name=l52 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 1220 -430 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l54 sig_type=std_logic lab=vdd}
-T {M12 2.5u/4u} 1240 -420 0 0 0.2 0.2 {}
-T {250 nA load of M16} 1240 -395 0 0 0.2 0.2 {}
+T {M12 5u/8u} 1240 -420 0 0 0.2 0.2 {}
+T {250 nA load of M16, its current error reaches Y through Rf} 1240 -395 0 0 0.2 0.2 {}
 T {X-Z voltage follower} 0 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MT2
 l=4u
@@ -241,8 +241,8 @@ C {devices/lab_pin.sym} 420 800 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {M14 0.5u/4u} 440 780 0 0 0.2 0.2 {}
 T {mirror output} 440 805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M7
-l=20u
-w=32u
+l=12.5u
+w=20u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -252,7 +252,7 @@ C {devices/lab_pin.sym} 820 770 0 0 {name=l75 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 780 800 2 0 {name=l76 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {M7 32u/20u} 840 780 0 0 0.2 0.2 {}
+T {M7 20u/12.5u} 840 780 0 0 0.2 0.2 {}
 T {Z driver, gate area sets the dominant pole at o2} 840 805 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M15
 l=4u

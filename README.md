@@ -21,19 +21,20 @@ The figures below are the worst over the corners tt (1.2 V, 27 C), slow (ss, 1.0
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain error after trim, typical corner | within ±4 % | +0.35 % | tt | met |
-| Gain error after trim, every corner | within ±4 % | -1.88 % | slow | met |
-| Gain error after trim, mismatch | within ±4 % | -2.05 % | slow sample 9 | met |
-| Deviation at 1.6 and 3.2 MOhm, mismatch | at most 12 mV | 13.26 mV | fast sample 8 | missed, pending |
-| Bulk junction forward bias over the trim run | at most 300 mV | 269 mV | slow | met |
-| Pole after trim | 7 to 14 kHz | 9.85 to 13.17 kHz | fast | met |
-| Pole shift, 800 kOhm to 3.2 MOhm | at most 3 % | 3.78 % | tt | missed, pending |
-| Phase margin, X-Z loop with 2 pF | at least 50 deg | 49.3 deg | fast | missed, pending |
-| Phase margin, Y-X loop with 10 pF pin | at least 50 deg | 61.2 deg | tt | met |
-| Output noise, 10 Hz to 10 kHz | at most 250 uVrms | 198 uVrms | fast | met |
-| Power at 1.2 V, tt, 27 C, trim idle | at most 4 uW | 2.61 uW | tt | met |
-| THD, 200 mVpp at 1 kHz on 150 mV (stretch) | at most -46 dB | -57.9 dB | fast | met |
-| Pole shift (stretch) | at most 1 % | 3.78 % | tt | missed |
+| Gain error after trim, typical corner | within ±4 % | +0.63 % | tt | met |
+| Gain error after trim, every corner | within ±4 % | -1.62 % | slow | met |
+| Gain error after trim, mismatch | within ±4 % | +2.15 % | slow sample 3 | met |
+| Deviation at 1.6 and 3.2 MOhm, mismatch | at most 12 mV | 10.9 mV | fast sample 8 | met |
+| Bulk junction forward bias over the trim run | at most 300 mV | 261 mV | slow | met |
+| Pole after trim | 7 to 14 kHz | 9.13 to 11.8 kHz | slow, fast | met |
+| Pole shift, 800 kOhm to 3.2 MOhm | at most 3 % | 2.21 % | tt | met |
+| Phase margin, X-Z loop with 2 pF | at least 50 deg | 56.2 deg | slow | met |
+| Phase margin, Y-X loop with 10 pF pin | at least 50 deg | 61.0 deg | tt | met |
+| Output noise, 10 Hz to 10 kHz | at most 250 uVrms | 174 uVrms | fast | met |
+| Power at 1.2 V, tt, 27 C, trim idle | at most 4 uW | 3.15 uW | tt | met |
+| THD, 200 mVpp at 1 kHz on 150 mV (stretch) | at most -46 dB | -55.1 dB | fast | met |
+| Pole shift (stretch) | at most 1 % | 2.21 % | tt | missed |
+| Comparator at +1 mV and -1 mV (project rows) | 1 and 0 | 1 and 0 | every corner | met |
 | Model pole against transistors | at most 5 % | | | not built, pending |
 | Logic bench, reset test, flow slack and routing | | | | not built, pending |
 
@@ -48,7 +49,7 @@ Two commands set up a fresh machine and run it, from the project's root, as root
 | Main job: build, then one trim search of the whole channel at the typical corner | `bash .ci/setup && make trim` |
 | Tests: build, pytest, then `signoff run` on every configuration in `signoff/` | `bash .ci/setup && make test` |
 
-`.ci/run` is the second command. A whole CI run took about 4 minutes on 8 cores (see section 4). Other targets are `make trim-sweep` (all 32 trim codes at each corner, recorded in `doc/results/trim_sweep.txt`) and `make blocks` (VCII block benches and the rhigh check, recorded in `doc/results/blocks.txt`).
+`.ci/run` is the second command. A whole CI run (`.ci/run` in a fresh clone with an empty HOME) takes about 2.5 minutes on 8 cores, of which `signoff run` takes about 2 minutes. One trim run at tt takes about 17 s of CPU. Other targets are `make trim-sweep` (all 32 trim codes at each corner, recorded in `doc/results/trim_sweep.txt`) and `make blocks` (VCII block benches and the rhigh check, recorded in `doc/results/blocks.txt`).
 
 ## 3. Tools
 
