@@ -1,4 +1,6 @@
-* vcii_dc.sp -- VCII operating point, gains and junction bias
+VCII operating point, gains and junction bias
+* ============================================================================
+* vcii_dc.sp  --  VCII operating point, gains and junction bias
 * ============================================================================
 
 * ----------------------------------------------------------------------------

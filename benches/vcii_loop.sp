@@ -1,4 +1,6 @@
-* vcii_loop.sp -- loop gain of both VCII loops and the filter pole
+loop gain of both VCII loops and the filter pole
+* ============================================================================
+* vcii_loop.sp  --  both VCII loop gains and the filter pole
 * ============================================================================
 
 * ----------------------------------------------------------------------------
