@@ -1,7 +1,7 @@
 * ============================================================================
 * dc_search.inc  --  DC trim search in the control block
 * ============================================================================
-* Needs trim_dc.inc and the parameter vdd_level. The trial keeps its bit while
+* Needs trim_dc.inc. The trial keeps its bit while
 * vout stays above vcmp, as the logic does with the comparator.
 
 .csparam vdd_level = {vdd}

@@ -49,7 +49,7 @@ Two commands set up a fresh machine and run it, from the project's root, as root
 | Main job: build, then one trim search of the whole channel at the typical corner | `bash .ci/setup && make trim` |
 | Tests: build, pytest, then `signoff run` on every configuration in `signoff/` | `bash .ci/setup && make test` |
 
-`.ci/run` is the second command. A whole CI run (`.ci/run` in a fresh clone with an empty HOME) takes about 2.5 minutes on 8 cores, of which `signoff run` takes about 2 minutes. One trim run at tt takes about 17 s of CPU. Other targets are `make trim-sweep` (all 32 trim codes at each corner, recorded in `doc/results/trim_sweep.txt`) and `make blocks` (VCII block benches and the rhigh check, recorded in `doc/results/blocks.txt`).
+`.ci/run` is the second command. A whole CI run (`.ci/run` in a fresh clone with an empty HOME) takes about 2.5 minutes on 8 cores, of which `signoff run` takes about 2 minutes. One trim run at tt takes about 26 s of CPU (`signoff sim signoff/channel.toml trim --corner tt --samples 0`). Other targets are `make trim-sweep` (all 32 trim codes at each corner, recorded in `doc/results/trim_sweep.txt`) and `make blocks` (VCII block benches and the rhigh check, recorded in `doc/results/blocks.txt`).
 
 ## 3. Tools
 
