@@ -4,6 +4,10 @@
 * Needs trim_dc.inc. The trial keeps its bit while
 * vout stays above vcmp, as the logic does with the comparator.
 
+* comparator clock held low
+vclkoff clkoff 0 0
+rclkoff clkoff clk 1k
+
 .csparam vdd_level = {vdd}
 
 .control

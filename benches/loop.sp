@@ -8,10 +8,6 @@ loop gains of the VCII by Tian's method
 .include spice/channel.spice
 .include benches/dc_search.inc
 
-* comparator clock held low
-vclkoff clkoff 0 0
-rclkoff clkoff clk 1k
-
 * excitation 300 mV above vcm
 vexc   exc_in 0 dc 0.9
 rexc   exc_in exc 100

@@ -8,10 +8,6 @@ distortion of a 1 kHz tone after a DC trim search
 .include spice/channel.spice
 .include benches/dc_search.inc
 
-* comparator clock held low
-vclkoff clkoff 0 0
-rclkoff clkoff clk 1k
-
 * trim at 300 mV, then the tone: 150 mV excitation, 100 mV amplitude
 vexc   exc_in 0 dc 0.9 sin(0.75 0.1 1k)
 rexc   exc_in exc 100
