@@ -49,7 +49,7 @@ Two commands set up a fresh machine and run it, from the project's root, as root
 | Main job: build, then one trim search of the whole channel at the typical corner | `bash .ci/setup && make trim` |
 | Tests: build, pytest, then `signoff run` on every configuration in `signoff/` | `bash .ci/setup && make test` |
 
-`.ci/run` is the second command. A whole CI run (`.ci/run` in a fresh clone with an empty HOME) takes about 2.5 minutes on 8 cores, of which `signoff run` takes about 2 minutes. One trim run at tt takes about 26 s of CPU (`signoff sim signoff/channel.toml trim --corner tt --samples 0`). Other targets are `make trim-sweep` (all 32 trim codes at each corner, recorded in `doc/results/trim_sweep.txt`) and `make blocks` (VCII block benches and the rhigh check, recorded in `doc/results/blocks.txt`).
+`.ci/run` is the second command. A whole CI run (`.ci/run` in a fresh clone with an empty HOME) takes about 2.5 minutes on 8 cores, of which `signoff run` takes about 2 minutes. One trim run at tt takes about 26 s of CPU (`signoff sim signoff/channel.toml trim --corner tt --samples 0`). Other targets are `make trim-sweep` (all 32 trim codes at each corner, recorded in `doc/results/trim_sweep.txt`) and `make blocks` (VCII block benches and the rhigh check, recorded in `doc/results/blocks.txt`). `make rule-check` measures LU.b and the wide-metal spacing rules on the drawn vcii and bias_mirror with the project's own script, in addition to the kit's deck in sign-off, and fails until their GDS files are in `build/layout/`.
 
 ## 3. Tools
 
@@ -63,7 +63,7 @@ The project needs these tools on the machine, and `.ci/setup` stops if one is mi
 | Icarus Verilog | the logic's reset test (not written yet) |
 | xschem | netlists the leaf cells with the PDK's xschemrc |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models, xschem symbols and standard cells |
-| Python 3 with numpy and pytest | measurement code (`sourwood/`) and its tests |
+| Python 3 with numpy, pytest and the klayout module | measurement code (`sourwood/`), the rule check and their tests |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this release candidate, and SIGNOFF FAIL means that a check failed outside that list.
 
@@ -75,6 +75,7 @@ The table lists where each part lives.
 |---|---|
 | `xschem/` | leaf cells: bias_mirror, vcii, mux, trim_array, comparator, cap_x |
 | `scripts/` | generators of the regular schematics (`gen_vcii.py`, `gen_trim_array.py`) |
+| `scripts/rule_check.py`, `mk/rules.mk` | the project's own check of LU.b and wide-metal spacing |
 | `spice/channel.spice` | the channel, hand-written |
 | `rtl/trim_search.sv`, `mk/logic.mk` | trim search logic and its d_cosim build |
 | `benches/` | ngspice decks run by `signoff` |
