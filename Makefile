@@ -18,6 +18,7 @@ comma := ,
 all: netlist logic
 
 -include mk/logic.mk
+-include mk/layout.mk
 
 # Leaf cells
 netlist: $(NETLISTS)

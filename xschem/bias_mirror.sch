@@ -79,27 +79,3 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {MN2 1u/4u} 840 -20 0 0 0.2 0.2 {}
 T {vgp one NMOS Vgs up, so the Y-X tail sits near vcm} 840 5 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 0 0 0 {name=CW1
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 -30 0 0 {name=l26 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 1200 30 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {wire load estimate} 1220 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 0 0 0 {name=CW2
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1300 -30 0 0 {name=l28 sig_type=std_logic lab=vgp}
-C {devices/lab_pin.sym} 1300 30 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {wire load estimate} 1320 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 0 0 0 {name=CW3
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1400 -30 0 0 {name=l30 sig_type=std_logic lab=ibias}
-C {devices/lab_pin.sym} 1400 30 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {wire load estimate} 1420 -10 0 0 0.2 0.2 {}

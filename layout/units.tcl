@@ -1,0 +1,429 @@
+# =============================================================================
+# units.tcl  --  device rows and channel routing for the core cells
+# =============================================================================
+#
+# A cell is a stack of rows. Every slot of a row is one unit of a device, with
+# its own diffusion. Source, gate and drain go up on Metal1 to Metal2 tracks in
+# the channel above the row, the tap goes down to the channel below, and each
+# net that leaves its channel is joined on a vertical Metal3 spine right of
+# the rows. Units of a PMOS row whose bulks differ get separate wells.
+
+namespace eval core {
+    variable devices [dict create]
+    variable rows    {}
+    variable ports   {}
+    variable nets    {}
+
+    # rule values (um)
+    variable cont       0.16
+    variable cont_diff  0.07
+    variable cont_gate  0.11
+    variable sd         0.34
+    variable sd_narrow  0.41
+    variable w_contact  0.30
+    variable poly_over  0.18
+    variable pc_gap     0.30
+    variable well_pdiff 0.31
+    variable well_tap   0.24
+    variable tap_h      0.36
+    variable tap_gap    0.45
+    variable pitch      0.70
+    variable wire       0.30
+    variable spine_gap  2.00
+
+    # unit spacing (um)
+    variable gap_n      0.80
+    variable gap_p_same 0.80
+    variable gap_p_diff 2.50
+    variable row_gap    1.20
+}
+
+# -----------------------------------------------------------------------------
+# Description
+# -----------------------------------------------------------------------------
+
+# Units split the width evenly, so w is the device's total width.
+proc core::device {name type w l units d g s b} {
+    variable devices
+    if {$type ni {nmos pmos}} {error "$name: type $type"}
+    if {$l < 1.0} {error "$name: the gate contact needs l >= 1 um"}
+    dict set devices $name [dict create type $type w $w l $l units $units \
+        d $d g $g s $s b $b placed 0]
+}
+
+proc core::row {args} {
+    variable rows
+    lappend rows $args
+}
+
+proc core::ports {names} {
+    variable ports
+    set ports $names
+}
+
+# -----------------------------------------------------------------------------
+# Drawing helpers
+# -----------------------------------------------------------------------------
+
+proc core::snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc core::rect {type x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $type
+}
+
+# Contacts and vias are painted after the metal around them, because metal
+# painted later would replace them.
+proc core::pend {kind type x1 y1 x2 y2} {
+    variable pending
+    lappend pending($kind) [list $type $x1 $y1 $x2 $y2]
+}
+
+proc core::flush {kind} {
+    variable pending
+    if {![info exists pending($kind)]} return
+    foreach item $pending($kind) {rect {*}$item}
+    set pending($kind) {}
+}
+
+proc core::connect {net channel x} {
+    variable stubs
+    lappend stubs($channel,$net) $x
+}
+
+# -----------------------------------------------------------------------------
+# One unit: diffusion, gate, contacts and the stubs to both channels
+# -----------------------------------------------------------------------------
+
+# Below w_contact the contact ends are widened (dog-bone) and moved away from
+# the gate so that the poly keeps its spacing to the wider diffusion.
+proc core::unit_width {w l} {
+    variable sd
+    variable sd_narrow
+    variable w_contact
+    if {$w < $w_contact} {return [expr {2 * $sd_narrow + $l}]}
+    return [expr {2 * $sd + $l}]
+}
+
+proc core::unit {type x y w l nets index tap_y} {
+    variable track_y
+    variable sd
+    variable sd_narrow
+    variable w_contact
+    variable cont
+    variable cont_diff
+    variable poly_over
+    variable pc_gap
+    variable wire
+
+    set ext [expr {$w < $w_contact ? $sd_narrow : $sd}]
+    set h   [expr {max($w, $w_contact)}]
+    set dx  [expr {2 * $ext + $l}]
+    set gx1 [expr {$x + $ext}]
+    set gx2 [expr {$gx1 + $l}]
+    set cx  [expr {$x + $dx / 2.0}]
+    set diff [expr {$type eq "nmos" ? "ndiff" : "pdiff"}]
+    set dc   [expr {$type eq "nmos" ? "ndc" : "pdc"}]
+    lassign $nets d g s b
+
+    # diffusion, dog-bone ends where narrow
+    rect $diff $x $y [expr {$x + $dx}] [expr {$y + $w}]
+    if {$w < $w_contact} {
+        rect $diff $x $y [expr {$x + 0.30}] [expr {$y + $h}]
+        rect $diff [expr {$x + $dx - 0.30}] $y [expr {$x + $dx}] [expr {$y + $h}]
+    }
+
+    # gate and its contact
+    set pc_y [expr {$y + $h + $pc_gap}]
+    rect poly $gx1 [expr {$y - $poly_over}] $gx2 [expr {$pc_y + $cont + 0.07}]
+    rect poly [expr {$cx - 0.15}] [expr {$pc_y - 0.07}] [expr {$cx + 0.15}] [expr {$pc_y + $cont + 0.07}]
+    set top [expr {$track_y(t$index,$g) + 0.15}]
+    rect m1 [expr {$cx - $wire / 2}] [expr {$pc_y - 0.07}] [expr {$cx + $wire / 2}] $top
+    pend contact pc [expr {$cx - 0.08}] $pc_y [expr {$cx + 0.08}] [expr {$pc_y + $cont}]
+    connect $g t$index $cx
+
+    # source left, drain right
+    set c1 [expr {$y + $cont_diff}]
+    set c2 [expr {$y + $h - $cont_diff}]
+    foreach {net left} [list $s $x $d [expr {$x + $dx - 2 * $cont_diff - $cont}]] {
+        set mx [expr {$left + $cont_diff + $cont / 2.0}]
+        set top [expr {$track_y(t$index,$net) + 0.15}]
+        rect m1 [expr {$mx - 0.13}] [expr {$c1 - 0.05}] [expr {$mx + 0.13}] $top
+        pend contact $dc [expr {$mx - 0.08}] $c1 [expr {$mx + 0.08}] $c2
+        connect $net t$index $mx
+    }
+
+    # own well tap
+    if {$type eq "pmos"} {
+        rect nsd $x $tap_y [expr {$x + $dx}] [expr {$tap_y + 0.36}]
+        rect m1 [expr {$x + 0.05}] [expr {$tap_y + 0.05}] [expr {$x + $dx - 0.05}] [expr {$tap_y + 0.31}]
+        set bottom [expr {$track_y(b$index,$b) - 0.15}]
+        rect m1 [expr {$cx - 0.13}] $bottom [expr {$cx + 0.13}] [expr {$tap_y + 0.31}]
+        pend contact nsc [expr {$x + 0.10}] [expr {$tap_y + 0.10}] [expr {$x + $dx - 0.10}] [expr {$tap_y + 0.26}]
+        connect $b b$index $cx
+    }
+    return $dx
+}
+
+# -----------------------------------------------------------------------------
+# Rows
+# -----------------------------------------------------------------------------
+
+proc core::row_type {slots} {
+    variable devices
+    set types {}
+    foreach name $slots {lappend types [dict get $devices $name type]}
+    set types [lsort -unique $types]
+    if {[llength $types] != 1} {error "row $slots mixes nmos and pmos"}
+    return [lindex $types 0]
+}
+
+proc core::unit_nets {name} {
+    variable devices
+    set device [dict get $devices $name]
+    return [list [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b]]
+}
+
+proc core::add_net {net} {
+    variable nets
+    if {$net ni $nets} {lappend nets $net}
+}
+
+# Draws one row with its bottom channel starting at y and returns the top of
+# its top channel.
+proc core::draw_row {index slots y} {
+    variable devices
+    variable pitch
+    variable tap_h
+    variable tap_gap
+    variable w_contact
+    variable pc_gap
+    variable cont
+    variable well_pdiff
+    variable well_tap
+    variable gap_n
+    variable gap_p_same
+    variable gap_p_diff
+    variable channel_nets
+    variable track_y
+
+    set type [row_type $slots]
+
+    # nets of both channels, in order of appearance
+    set top_nets {}
+    set bottom_nets {}
+    set tallest 0
+    foreach name $slots {
+        lassign [unit_nets $name] d g s b
+        foreach net [list $s $g $d] {
+            if {$net ni $top_nets} {lappend top_nets $net}
+        }
+        if {$b ni $bottom_nets} {lappend bottom_nets $b}
+        set device [dict get $devices $name]
+        set w [expr {[dict get $device w] / double([dict get $device units])}]
+        set tallest [expr {max($tallest, $w, $w_contact)}]
+    }
+    if {$type eq "nmos" && $bottom_nets ne "vss"} {
+        error "row $index: nmos bulk must be vss, not $bottom_nets"
+    }
+
+    # bottom channel, taps, diffusion, top channel
+    set bottom_base $y
+    set tap_y [expr {$y + [llength $bottom_nets] * $pitch + 0.30}]
+    set diff_y [expr {$tap_y + $tap_h + $tap_gap}]
+    set top_base [expr {$diff_y + $tallest + $pc_gap + $cont + 0.07 + 0.50}]
+    set i 0
+    foreach net $bottom_nets {
+        set track_y(b$index,$net) [expr {$bottom_base + ($i + 0.5) * $pitch}]
+        incr i
+    }
+    set i 0
+    foreach net $top_nets {
+        set track_y(t$index,$net) [expr {$top_base + ($i + 0.5) * $pitch}]
+        incr i
+    }
+    set channel_nets(b$index) $bottom_nets
+    set channel_nets(t$index) $top_nets
+
+    # units left to right
+    set x 0.0
+    set previous ""
+    set spans {}
+    foreach name $slots {
+        set device [dict get $devices $name]
+        set w [expr {[dict get $device w] / double([dict get $device units])}]
+        set l [dict get $device l]
+        set nets [unit_nets $name]
+        set b [lindex $nets 3]
+        if {$previous ne ""} {
+            if {$type eq "nmos"} {
+                set x [expr {$x + $gap_n}]
+            } elseif {$b eq $previous} {
+                set x [expr {$x + $gap_p_same}]
+            } else {
+                set x [expr {$x + $gap_p_diff}]
+            }
+        }
+        set dx [unit $type $x $diff_y $w $l $nets $index $tap_y]
+        lappend spans [list $x [expr {$x + $dx}] $b [expr {$diff_y + max($w, $w_contact)}]]
+        set x [expr {$x + $dx}]
+        set previous $b
+        dict set devices $name placed [expr {[dict get $devices $name placed] + 1}]
+    }
+
+    # substrate tie under an nmos row, wells around pmos units
+    if {$type eq "nmos"} {
+        set x2 [lindex $spans end 1]
+        rect psd -0.30 $tap_y [expr {$x2 + 0.30}] [expr {$tap_y + $tap_h}]
+        rect m1 -0.25 [expr {$tap_y + 0.05}] [expr {$x2 + 0.25}] [expr {$tap_y + 0.31}]
+        pend contact psc -0.20 [expr {$tap_y + 0.10}] [expr {$x2 + 0.20}] [expr {$tap_y + 0.26}]
+        foreach span $spans {
+            set cx [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+            rect m1 [expr {$cx - 0.13}] [expr {$track_y(b$index,vss) - 0.15}] [expr {$cx + 0.13}] [expr {$tap_y + 0.31}]
+            connect vss b$index $cx
+        }
+    } else {
+        set run {}
+        foreach span [concat $spans [list {0 0 "" 0}]] {
+            lassign $span x1 x2 b top
+            if {$run ne "" && $b ne [lindex $run 2]} {
+                lassign $run rx1 rx2 rb rtop
+                rect nwell [expr {$rx1 - $well_pdiff}] [expr {$tap_y - $well_tap}] \
+                    [expr {$rx2 + $well_pdiff}] [expr {$rtop + $well_pdiff}]
+                set run {}
+            }
+            if {$run eq ""} {
+                set run $span
+            } else {
+                set run [list [lindex $run 0] $x2 $b [expr {max([lindex $run 3], $top)}]]
+            }
+        }
+    }
+
+    return [list [expr {$top_base + [llength $top_nets] * $pitch}] [lindex $spans end 1]]
+}
+
+# -----------------------------------------------------------------------------
+# Cell
+# -----------------------------------------------------------------------------
+
+proc core::draw {cell} {
+    variable devices
+    variable rows
+    variable ports
+    variable nets
+    variable stubs
+    variable track_y
+    variable channel_nets
+    variable pitch
+    variable wire
+    variable spine_gap
+    variable row_gap
+    variable pending
+
+    array unset stubs
+    array unset track_y
+    array unset channel_nets
+    array unset pending
+    set nets {}
+
+    load $cell -silent
+    tech unlock *
+    drc off
+
+    # rows bottom to top
+    set y 0.0
+    set width 0.0
+    set index 0
+    foreach slots $rows {
+        lassign [draw_row $index $slots $y] y row_width
+        set y [expr {$y + $row_gap}]
+        set width [expr {max($width, $row_width)}]
+        incr index
+    }
+    dict for {name device} $devices {
+        if {[dict get $device placed] != [dict get $device units]} {
+            error "$name: [dict get $device placed] of [dict get $device units] units placed"
+        }
+    }
+
+    # channels that a net uses
+    array set used {}
+    foreach key [array names stubs] {
+        lassign [split $key ,] channel net
+        lappend used($net) $channel
+        add_net $net
+    }
+
+    # spines for ports and for nets in more than one channel
+    set spine_x [expr {$width + $spine_gap}]
+    array set spine {}
+    foreach net [concat $ports $nets] {
+        if {[info exists spine($net)]} continue
+        if {$net in $ports || [llength [lsort -unique $used($net)]] > 1} {
+            set spine($net) $spine_x
+            set spine_x [expr {$spine_x + $pitch + 0.10}]
+        }
+    }
+
+    # tracks, with a via on every stub
+    foreach key [array names stubs] {
+        lassign [split $key ,] channel net
+        set ty $track_y($channel,$net)
+        set xs [lsort -real $stubs($key)]
+        set x1 [expr {[lindex $xs 0] - 0.15}]
+        set x2 [expr {max([lindex $xs end] + 0.15, $x1 + 0.60)}]
+        if {[info exists spine($net)]} {
+            set x2 [expr {$spine($net) + 0.15}]
+            pend via v2 [expr {$spine($net) - 0.10}] [expr {$ty - 0.10}] [expr {$spine($net) + 0.10}] [expr {$ty + 0.10}]
+            lappend spine_y($net) $ty
+        }
+        rect m2 $x1 [expr {$ty - $wire / 2}] $x2 [expr {$ty + $wire / 2}]
+        foreach sx $xs {
+            pend via v1 [expr {$sx - 0.10}] [expr {$ty - 0.10}] [expr {$sx + 0.10}] [expr {$ty + 0.10}]
+        }
+    }
+
+    # spines
+    foreach net [array names spine] {
+        set ys [lsort -real $spine_y($net)]
+        set y1 [expr {[lindex $ys 0] - 0.15}]
+        set y2 [expr {max([lindex $ys end] + 0.15, $y1 + 0.60)}]
+        rect m3 [expr {$spine($net) - $wire / 2}] $y1 [expr {$spine($net) + $wire / 2}] $y2
+        set label_y($net) [expr {($y1 + $y2) / 2.0}]
+    }
+
+    flush contact
+    flush via
+
+    # labels: ports in order, inner nets for probing
+    set order 1
+    foreach net $ports {
+        if {![info exists spine($net)]} {error "port $net is not connected"}
+        box values [snap [expr {$spine($net) - 0.10}]] [snap [expr {$label_y($net) - 0.10}]] \
+            [snap [expr {$spine($net) + 0.10}]] [snap [expr {$label_y($net) + 0.10}]]
+        label $net c metal3
+        port make $order
+        incr order
+    }
+    foreach net [array names spine] {
+        if {$net in $ports} continue
+        box values [snap [expr {$spine($net) - 0.10}]] [snap [expr {$label_y($net) - 0.10}]] \
+            [snap [expr {$spine($net) + 0.10}]] [snap [expr {$label_y($net) + 0.10}]]
+        label $net c metal3
+    }
+    foreach key [array names stubs] {
+        lassign [split $key ,] channel net
+        if {[info exists spine($net)]} continue
+        set ty $track_y($channel,$net)
+        set sx [lindex [lsort -real $stubs($key)] 0]
+        box values [snap [expr {$sx - 0.10}]] [snap [expr {$ty - 0.10}]] [snap [expr {$sx + 0.10}]] [snap [expr {$ty + 0.10}]]
+        label $net c metal2
+    }
+
+    select top cell
+    set bbox [box values]
+    puts "$cell: [format %.2f [expr {[lindex $bbox 2] - [lindex $bbox 0]}]] x [format %.2f [expr {[lindex $bbox 3] - [lindex $bbox 1]}]] um"
+}
