@@ -268,67 +268,3 @@ C {devices/lab_pin.sym} 820 370 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l82 sig_type=std_logic lab=vdd}
 T {M15 8u/4u} 840 380 0 0 0.2 0.2 {}
 T {800 nA load of M7, large against the Rf current} 840 405 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 400 0 0 {name=CW1
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 370 0 0 {name=l83 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 1600 430 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {wire load estimate} 1620 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 400 0 0 {name=CW2
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1700 370 0 0 {name=l85 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1700 430 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {wire load estimate} 1720 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 400 0 0 {name=CW3
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 370 0 0 {name=l87 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 1800 430 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {wire load estimate} 1820 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 400 0 0 {name=CW4
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 370 0 0 {name=l89 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 1900 430 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {wire load estimate} 1920 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2000 400 0 0 {name=CW5
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 370 0 0 {name=l91 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 2000 430 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {wire load estimate} 2020 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 400 0 0 {name=CW6
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2100 370 0 0 {name=l93 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 2100 430 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {wire load estimate} 2120 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 400 0 0 {name=CW7
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2200 370 0 0 {name=l95 sig_type=std_logic lab=d3}
-C {devices/lab_pin.sym} 2200 430 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {wire load estimate} 2220 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2300 400 0 0 {name=CW8
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2300 370 0 0 {name=l97 sig_type=std_logic lab=d4}
-C {devices/lab_pin.sym} 2300 430 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {wire load estimate} 2320 390 0 0 0.2 0.2 {}
