@@ -7,10 +7,8 @@ import sys
 PIN = {
     "pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
     "nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
-    "capa": {"p": (0, -30), "m": (0, 30)},
 }
-SYM = {"pmos": "sg13g2_pr/sg13_lv_pmos.sym", "nmos": "sg13g2_pr/sg13_lv_nmos.sym",
-       "capa": "devices/capa.sym"}
+SYM = {"pmos": "sg13g2_pr/sg13_lv_pmos.sym", "nmos": "sg13g2_pr/sg13_lv_nmos.sym"}
 
 
 # -----------------------------------------------------------------------------
@@ -42,13 +40,6 @@ class Sheet:
         self.text(x + 40, y - 20, f"{name} {w}/{l}")
         self.text(x + 40, y + 5, reason)
 
-    def cap(self, name, x, y, plus, minus, value, reason):
-        self.lines.append(f"C {{{SYM['capa']}}} {x} {y} 0 0 {{name={name}\nm=1\nvalue={value}\n"
-                          f"footprint=1206\ndevice=\"ceramic capacitor\"}}")
-        self.label(x, y - 30, plus)
-        self.label(x, y + 30, minus)
-        self.text(x + 20, y - 10, reason)
-
     def write(self, path):
         with open(path, "w") as handle:
             handle.write("\n".join(self.lines) + "\n")
@@ -72,9 +63,6 @@ def bias_mirror(path, size):
           "100 nA gate-bias branch")
     s.mos("nmos", "MN2", 800, 0, ["vgp", "vgp", "vss", "vss"], size["wg"], size["lg"],
           "vgp one NMOS Vgs up, so the Y-X tail sits near vcm")
-    s.cap("CW1", 1200, 0, "vpb", "vss", "5f", "wire load estimate")
-    s.cap("CW2", 1300, 0, "vgp", "vss", "5f", "wire load estimate")
-    s.cap("CW3", 1400, 0, "ibias", "vss", "5f", "wire load estimate")
     s.write(path)
 
 
@@ -126,9 +114,6 @@ def vcii(path, size):
           "Z driver, gate area sets the dominant pole at o2")
     s.mos("pmos", "M15", 800, 400, ["z", "vpb", "vdd", "vdd"], size["w15"], "4u",
           "800 nA load of M7, large against the Rf current")
-
-    for i, net in enumerate(["t1", "n1", "o1", "t2", "n2", "o2", "d3", "d4"]):
-        s.cap(f"CW{i + 1}", 1600 + 100 * i, 400, net, "vss", "3f", "wire load estimate")
     s.write(path)
 
 
