@@ -15,7 +15,7 @@ comma := ,
 
 .PHONY: all netlist clean test trim trim-sweep blocks plots
 
-all: netlist logic
+all: netlist logic layout
 
 -include mk/logic.mk
 -include mk/layout.mk

@@ -3,10 +3,11 @@
 # =============================================================================
 #
 # A cell is a stack of rows. Every slot of a row is one unit of a device, with
-# its own diffusion. Source, gate and drain go up on Metal1 to Metal2 tracks in
-# the channel above the row, the tap goes down to the channel below, and each
-# net that leaves its channel is joined on a vertical Metal3 spine right of
-# the rows. Units of a PMOS row whose bulks differ get separate wells.
+# its own diffusion or poly strip. Source, gate and drain go up on Metal1 to
+# Metal2 tracks in the channel above the row, the tap goes down to the channel
+# below, and each net that leaves its channel is joined on a vertical Metal3
+# spine right of the rows. Units of a PMOS row whose bulks differ get separate
+# wells. The units of an rhigh resistor are strips in series.
 
 namespace eval core {
     variable devices [dict create]
@@ -36,6 +37,11 @@ namespace eval core {
     variable gap_p_same 0.80
     variable gap_p_diff 2.50
     variable row_gap    1.20
+
+    # rhigh head: Magic's salicide block ends with the body, which puts the
+    # contact exactly 0.2 um from the body (Rhi.d)
+    variable res_head   0.43
+    variable res_stub   0.56
 }
 
 # -----------------------------------------------------------------------------
@@ -49,6 +55,15 @@ proc core::device {name type w l units d g s b} {
     if {$l < 1.0} {error "$name: the gate contact needs l >= 1 um"}
     dict set devices $name [dict create type $type w $w l $l units $units \
         d $d g $g s $s b $b placed 0]
+}
+
+# The strips of a resistor are joined in series through nets NAME_1, NAME_2 ...
+# in the order of their slots, from a to b. The body sits on the substrate.
+proc core::resistor {name w l units a b} {
+    variable devices
+    if {$w < 0.5} {error "$name: rhigh needs w >= 0.5 um"}
+    dict set devices $name [dict create type rhigh w $w l $l units $units \
+        a $a b $b placed 0]
 }
 
 proc core::row {args} {
@@ -99,14 +114,6 @@ proc core::connect {net channel x} {
 
 # Below w_contact the contact ends are widened (dog-bone) and moved away from
 # the gate so that the poly keeps its spacing to the wider diffusion.
-proc core::unit_width {w l} {
-    variable sd
-    variable sd_narrow
-    variable w_contact
-    if {$w < $w_contact} {return [expr {2 * $sd_narrow + $l}]}
-    return [expr {2 * $sd + $l}]
-}
-
 proc core::unit {type x y w l nets index tap_y} {
     variable track_y
     variable sd
@@ -167,6 +174,36 @@ proc core::unit {type x y w l nets index tap_y} {
     return $dx
 }
 
+# Vertical rhigh strip. The top head goes straight up to its track, the bottom
+# head turns right and goes up beside the strip.
+proc core::strip {x y w l nets index} {
+    variable track_y
+    variable res_head
+    variable res_stub
+    variable cont
+    lassign $nets bottom_net top_net
+
+    set cx [expr {$x + $w / 2.0}]
+    set y2 [expr {$y + 2 * $res_head + $l}]
+    rect poly $x $y [expr {$x + $w}] $y2
+    rect xres $x [expr {$y + $res_head}] [expr {$x + $w}] [expr {$y2 - $res_head}]
+
+    # top head
+    set pc_y [expr {$y2 - 0.07 - $cont}]
+    rect m1 [expr {$cx - 0.15}] [expr {$pc_y - 0.05}] [expr {$cx + 0.15}] [expr {$track_y(t$index,$top_net) + 0.15}]
+    pend contact pc [expr {$cx - 0.08}] $pc_y [expr {$cx + 0.08}] [expr {$pc_y + $cont}]
+    connect $top_net t$index $cx
+
+    # bottom head
+    set pc_y [expr {$y + 0.07}]
+    set sx [expr {$x + $w + $res_stub - 0.13}]
+    rect m1 [expr {$cx - 0.15}] [expr {$pc_y - 0.05}] [expr {$sx + 0.13}] [expr {$pc_y + $cont + 0.05}]
+    rect m1 [expr {$sx - 0.13}] [expr {$pc_y - 0.05}] [expr {$sx + 0.13}] [expr {$track_y(t$index,$bottom_net) + 0.15}]
+    pend contact pc [expr {$cx - 0.08}] $pc_y [expr {$cx + 0.08}] [expr {$pc_y + $cont}]
+    connect $bottom_net t$index $sx
+    return [expr {$w + $res_stub}]
+}
+
 # -----------------------------------------------------------------------------
 # Rows
 # -----------------------------------------------------------------------------
@@ -176,14 +213,41 @@ proc core::row_type {slots} {
     set types {}
     foreach name $slots {lappend types [dict get $devices $name type]}
     set types [lsort -unique $types]
-    if {[llength $types] != 1} {error "row $slots mixes nmos and pmos"}
+    if {[llength $types] != 1} {error "row $slots mixes device types"}
     return [lindex $types 0]
 }
 
-proc core::unit_nets {name} {
+# Size and nets of every slot: {name w l nets}, with nets {d g s b} of a MOS
+# unit or {bottom top} of a resistor strip.
+proc core::slot_units {slots} {
     variable devices
-    set device [dict get $devices $name]
-    return [list [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b]]
+    set units {}
+    foreach name $slots {
+        set device [dict get $devices $name]
+        set count [dict get $device units]
+        set w [dict get $device w]
+        set l [dict get $device l]
+        if {[dict get $device type] eq "rhigh"} {
+            set k [expr {[dict get $device placed] + [llength [lsearch -all -index 0 $units $name]]}]
+            set bottom [expr {$k == 0 ? [dict get $device a] : "${name}_$k"}]
+            set top [expr {$k == $count - 1 ? [dict get $device b] : "${name}_[expr {$k + 1}]"}]
+            lappend units [list $name $w [expr {$l / double($count)}] [list $bottom $top]]
+        } else {
+            set nets [list [dict get $device d] [dict get $device g] [dict get $device s] [dict get $device b]]
+            lappend units [list $name [expr {$w / double($count)}] $l $nets]
+        }
+    }
+    return $units
+}
+
+# Height of a unit above the diffusion or strip base.
+proc core::unit_height {type w l} {
+    variable w_contact
+    variable pc_gap
+    variable cont
+    variable res_head
+    if {$type eq "rhigh"} {return [expr {$l + 2 * $res_head}]}
+    return [expr {max($w, $w_contact) + $pc_gap + $cont + 0.07}]
 }
 
 proc core::add_net {net} {
@@ -206,34 +270,39 @@ proc core::draw_row {index slots y} {
     variable gap_n
     variable gap_p_same
     variable gap_p_diff
-    variable channel_nets
     variable track_y
 
     set type [row_type $slots]
+    set units [slot_units $slots]
 
     # nets of both channels, in order of appearance
     set top_nets {}
     set bottom_nets {}
     set tallest 0
-    foreach name $slots {
-        lassign [unit_nets $name] d g s b
-        foreach net [list $s $g $d] {
+    foreach unit $units {
+        lassign $unit name w l nets
+        if {$type eq "rhigh"} {
+            set up $nets
+            set b vss
+        } else {
+            lassign $nets d g s b
+            set up [list $s $g $d]
+        }
+        foreach net $up {
             if {$net ni $top_nets} {lappend top_nets $net}
         }
         if {$b ni $bottom_nets} {lappend bottom_nets $b}
-        set device [dict get $devices $name]
-        set w [expr {[dict get $device w] / double([dict get $device units])}]
-        set tallest [expr {max($tallest, $w, $w_contact)}]
+        set tallest [expr {max($tallest, [unit_height $type $w $l])}]
     }
-    if {$type eq "nmos" && $bottom_nets ne "vss"} {
-        error "row $index: nmos bulk must be vss, not $bottom_nets"
+    if {$type ne "pmos" && $bottom_nets ne "vss"} {
+        error "row $index: $type bulk must be vss, not $bottom_nets"
     }
 
     # bottom channel, taps, diffusion, top channel
     set bottom_base $y
     set tap_y [expr {$y + [llength $bottom_nets] * $pitch + 0.30}]
     set diff_y [expr {$tap_y + $tap_h + $tap_gap}]
-    set top_base [expr {$diff_y + $tallest + $pc_gap + $cont + 0.07 + 0.50}]
+    set top_base [expr {$diff_y + $tallest + 0.50}]
     set i 0
     foreach net $bottom_nets {
         set track_y(b$index,$net) [expr {$bottom_base + ($i + 0.5) * $pitch}]
@@ -244,21 +313,16 @@ proc core::draw_row {index slots y} {
         set track_y(t$index,$net) [expr {$top_base + ($i + 0.5) * $pitch}]
         incr i
     }
-    set channel_nets(b$index) $bottom_nets
-    set channel_nets(t$index) $top_nets
 
     # units left to right
     set x 0.0
     set previous ""
     set spans {}
-    foreach name $slots {
-        set device [dict get $devices $name]
-        set w [expr {[dict get $device w] / double([dict get $device units])}]
-        set l [dict get $device l]
-        set nets [unit_nets $name]
-        set b [lindex $nets 3]
+    foreach unit $units {
+        lassign $unit name w l nets
+        set b [expr {$type eq "rhigh" ? "vss" : [lindex $nets 3]}]
         if {$previous ne ""} {
-            if {$type eq "nmos"} {
+            if {$type ne "pmos"} {
                 set x [expr {$x + $gap_n}]
             } elseif {$b eq $previous} {
                 set x [expr {$x + $gap_p_same}]
@@ -266,15 +330,19 @@ proc core::draw_row {index slots y} {
                 set x [expr {$x + $gap_p_diff}]
             }
         }
-        set dx [unit $type $x $diff_y $w $l $nets $index $tap_y]
+        if {$type eq "rhigh"} {
+            set dx [strip $x $diff_y $w $l $nets $index]
+        } else {
+            set dx [unit $type $x $diff_y $w $l $nets $index $tap_y]
+        }
         lappend spans [list $x [expr {$x + $dx}] $b [expr {$diff_y + max($w, $w_contact)}]]
         set x [expr {$x + $dx}]
         set previous $b
         dict set devices $name placed [expr {[dict get $devices $name placed] + 1}]
     }
 
-    # substrate tie under an nmos row, wells around pmos units
-    if {$type eq "nmos"} {
+    # substrate tie under nmos and rhigh rows, wells around pmos units
+    if {$type ne "pmos"} {
         set x2 [lindex $spans end 1]
         rect psd -0.30 $tap_y [expr {$x2 + 0.30}] [expr {$tap_y + $tap_h}]
         rect m1 -0.25 [expr {$tap_y + 0.05}] [expr {$x2 + 0.25}] [expr {$tap_y + 0.31}]
@@ -316,7 +384,6 @@ proc core::draw {cell} {
     variable nets
     variable stubs
     variable track_y
-    variable channel_nets
     variable pitch
     variable wire
     variable spine_gap
@@ -325,7 +392,6 @@ proc core::draw {cell} {
 
     array unset stubs
     array unset track_y
-    array unset channel_nets
     array unset pending
     set nets {}
 

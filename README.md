@@ -49,7 +49,7 @@ Two commands set up a fresh machine and run it, from the project's root, as root
 | Main job: build, then one trim search of the whole channel at the typical corner | `bash .ci/setup && make trim` |
 | Tests: build, pytest, then `signoff run` on every configuration in `signoff/` | `bash .ci/setup && make test` |
 
-`.ci/run` is the second command. A whole CI run (`.ci/run` in a fresh clone with an empty HOME) takes about 2.5 minutes on 8 cores, of which `signoff run` takes about 2 minutes. One trim run at tt takes about 26 s of CPU (`signoff sim signoff/channel.toml trim --corner tt --samples 0`). Other targets are `make trim-sweep` (all 32 trim codes at each corner, recorded in `doc/results/trim_sweep.txt`) and `make blocks` (VCII block benches and the rhigh check, recorded in `doc/results/blocks.txt`).
+`.ci/run` is the second command. A whole CI run (`.ci/run` in a fresh clone with an empty HOME) takes about 2.5 minutes on 8 cores, of which `signoff run` takes about 2 minutes. One trim run at tt takes about 26 s of CPU (`signoff sim signoff/channel.toml trim --corner tt --samples 0`). Other targets are `make trim-sweep` (all 32 trim codes at each corner, recorded in `doc/results/trim_sweep.txt`) `make blocks` (VCII block benches and the rhigh check, recorded in `doc/results/blocks.txt`), `make layout` (GDS of the drawn core in `build/layout/`) and `make layout-plot` (its picture, `doc/plots/core_layout.png`).
 
 ## 3. Tools
 
@@ -62,6 +62,8 @@ The project needs these tools on the machine, and `.ci/setup` stops if one is mi
 | Verilator | builds the trim logic into the shared object that d_cosim loads |
 | Icarus Verilog | the logic's reset test (not written yet) |
 | xschem | netlists the leaf cells with the PDK's xschemrc |
+| Magic | draws the core cells and writes their GDS |
+| KLayout Python module (`$PYTHON_EXE`) | marks rhigh layers in the core GDS and draws its picture |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models, xschem symbols and standard cells |
 | Python 3 with numpy and pytest | measurement code (`sourwood/`) and its tests |
 
@@ -77,6 +79,7 @@ The table lists where each part lives.
 | `scripts/` | generators of the regular schematics (`gen_vcii.py`, `gen_trim_array.py`) |
 | `spice/channel.spice` | the channel, hand-written |
 | `rtl/trim_search.sv`, `mk/logic.mk` | trim search logic and its d_cosim build |
+| `layout/`, `mk/layout.mk` | Magic Tcl of the drawn core (bias_mirror, vcii) on shared row procs (`units.tcl`) |
 | `benches/` | ngspice decks run by `signoff` |
 | `sourwood/`, `tests/` | measurement code (THD, loop gain by Tian's method, pole) and its pytest tests |
 | `signoff/` | configuration, the locked limits and the pending list |
