@@ -15,10 +15,11 @@ comma := ,
 
 .PHONY: all netlist clean test trim trim-sweep blocks plots
 
-all: netlist logic
+all: netlist logic layout
 
 -include mk/logic.mk
 include mk/rules.mk
+-include mk/layout.mk
 
 # Leaf cells
 netlist: $(NETLISTS)
