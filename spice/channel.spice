@@ -36,12 +36,6 @@ xmux   vdd vss vcm snsr rref s sb ym y mux
 xtrim  vdd vss z y t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b h hb trim_array
 xcapx  x vcm cap_x
 
-* Z load
-* About 750 kOhm from Z to vcm lowers the resistance at Z, which lifts the
-* follower's second pole above its crossover. The follower supplies its
-* current, and the X integrator removes the resulting offset at DC.
-xrlz   z     vcm    vss rhigh w=0.5e-6 l=231e-6 m=1 b=0
-
 * decision
 * Both comparator inputs sit behind 1 MOhm with 2.8 pF, so the StrongARM's
 * kickback lands on equal local capacitors as common mode and reaches Z only
