@@ -187,26 +187,3 @@ def phase_margin(freq, T):
         margin = (180.0 + phase_fc) % 360.0
         crossings.append((margin - 360.0 if margin > 180.0 else margin, math.exp(log_fc)))
     return min(crossings)
-
-
-# -----------------------------------------------------------------------------
-# Filter pole
-# -----------------------------------------------------------------------------
-
-def pole_khz(freq, gain):
-    """-3 dB frequency in kHz of a low-pass response, relative to its gain at the lowest frequency."""
-    freq = np.asarray(freq, float)
-    magnitude = np.abs(np.asarray(gain))
-
-    if magnitude[0] == 0:
-        raise ValueError("no gain at the lowest frequency")
-    level_db = 20 * np.log10(magnitude / magnitude[0])
-    target_db = -10 * math.log10(2)
-    below = np.nonzero(level_db < target_db)[0]
-    if below.size == 0:
-        raise ValueError("the response never falls 3 dB below its low-frequency gain")
-
-    k = below[0]
-    u = (level_db[k - 1] - target_db) / (level_db[k - 1] - level_db[k])
-    log_f = math.log(freq[k - 1]) + u * (math.log(freq[k]) - math.log(freq[k - 1]))
-    return math.exp(log_f) / 1e3

@@ -16,7 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from sourwood.measure import (WrdataError, loop_gain_tian, phase_margin,  # noqa: E402
-                              pole_khz, read_wrdata, thd_db)
+                              read_wrdata, thd_db)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -287,40 +287,6 @@ def test_phase_margin_no_crossing():
         phase_margin(freq, two_pole(freq))
     with pytest.raises(ValueError, match="never crosses 1"):
         phase_margin(freq, 0.5 * np.ones_like(freq))
-
-
-# -----------------------------------------------------------------------------
-# Filter pole
-# -----------------------------------------------------------------------------
-
-def test_pole_one_pole_inverting():
-    freq = np.logspace(1, 7, 121)
-    gain = -2.5 / (1 + 1j * freq / 9.3e3)
-    assert pole_khz(freq, gain) == pytest.approx(9.3, rel=2e-3)
-
-
-def test_pole_dense_grid():
-    freq = np.logspace(1, 7, 6001)
-    gain = 0.8 / (1 + 1j * freq / 12.1e3)
-    assert pole_khz(freq, gain) == pytest.approx(12.1, rel=1e-5)
-
-
-def test_pole_relative_to_low_frequency_gain():
-    # Peaked second-order low-pass (Q = 2), -3 dB point from the quadratic in x^2
-    fn, q = 10e3, 2.0
-    freq = np.logspace(1, 7, 6001)
-    x = freq / fn
-    gain = 1 / (1 - x ** 2 + 1j * x / q)
-    b = 2 - 1 / q ** 2
-    expected = fn * math.sqrt((b + math.sqrt(b ** 2 + 4)) / 2) / 1e3
-    assert pole_khz(freq, gain) == pytest.approx(expected, rel=1e-4)
-
-
-def test_pole_high_pass_refused():
-    freq = np.logspace(1, 7, 121)
-    gain = (1j * freq / 9.3e3) / (1 + 1j * freq / 9.3e3)
-    with pytest.raises(ValueError, match="never falls 3 dB"):
-        pole_khz(freq, gain)
 
 
 # -----------------------------------------------------------------------------
