@@ -7,13 +7,16 @@
 # Metal2 tracks in the channel above the row, the tap goes down to the channel
 # below, and each net that leaves its channel is joined on a vertical Metal3
 # spine right of the rows. Units of a PMOS row whose bulks differ get separate
-# wells. The units of an rhigh resistor are strips in series.
+# wells. The units of an rhigh resistor are strips in series. A MIM capacitor
+# lies over the rows at the left edge, with straps on Metal5 and TopMetal1 to
+# the spines of its plates.
 
 namespace eval core {
     variable devices [dict create]
     variable rows    {}
     variable ports   {}
     variable nets    {}
+    variable caps    [dict create]
 
     # rule values (um)
     variable cont       0.16
@@ -37,6 +40,13 @@ namespace eval core {
     variable gap_p_same 0.80
     variable gap_p_diff 2.50
     variable row_gap    1.20
+
+    # MIM capacitor: Metal5 and Vmim margins, strap widths
+    variable mim_m5     0.60
+    variable mim_cc     0.20
+    variable strap_m5   1.00
+    variable strap_m6   1.64
+    variable strap_end  1.20
 
     # rhigh head: Magic's salicide block ends with the body, which puts the
     # contact exactly 0.2 um from the body (Rhi.d)
@@ -64,6 +74,14 @@ proc core::resistor {name w l units a b} {
     if {$w < 0.5} {error "$name: rhigh needs w >= 0.5 um"}
     dict set devices $name [dict create type rhigh w $w l $l units $units \
         a $a b $b placed 0]
+}
+
+# cap_cmim of w by l um between the nets top (TopMetal1 plate) and bottom
+# (Metal5 plate).
+proc core::capacitor {name w l top bottom} {
+    variable caps
+    if {$w * $l > 5625.0} {error "$name: a MIM is at most 5625 um2 (MIM.g)"}
+    dict set caps $name [dict create w $w l $l top $top bottom $bottom]
 }
 
 proc core::row {args} {
@@ -374,6 +392,68 @@ proc core::draw_row {index slots y} {
 }
 
 # -----------------------------------------------------------------------------
+# MIM capacitor over the rows
+# -----------------------------------------------------------------------------
+
+# Via stack from a Metal3 spine to Metal5, and on to TopMetal1 if asked.
+proc core::via_stack {x y top} {
+    rect m4 [expr {$x - 0.30}] [expr {$y - 0.30}] [expr {$x + 0.30}] [expr {$y + 0.30}]
+    rect m5 [expr {$x - 0.50}] [expr {$y - 0.50}] [expr {$x + 0.50}] [expr {$y + 0.50}]
+    pend via v3 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    pend via v4 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}]
+    if {$top} {
+        pend via v5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    }
+}
+
+# The plate is raised until its TopMetal1 strap meets the spine of the top
+# net. The Metal5 strap runs along the bottom of the plate.
+proc core::draw_capacitor {cap x spine_x spine_y} {
+    variable mim_m5
+    variable mim_cc
+    variable strap_m5
+    variable strap_m6
+    variable strap_end
+    upvar $spine_x sx
+    upvar $spine_y sy
+    dict with cap {}
+
+    foreach net [list $top $bottom] {
+        if {![info exists sx($net)]} {error "capacitor net $net has no spine"}
+        set ys [lsort -real $sy($net)]
+        set range($net) [list [lindex $ys 0] [lindex $ys end]]
+    }
+
+    # plate position
+    set x1 [expr {$x + $mim_m5}]
+    set x2 [expr {$x1 + $w}]
+    set y1 [expr {max($mim_m5, [lindex $range($top) 0] + $strap_end + $strap_m6 / 2 - $l)}]
+    set y2 [expr {$y1 + $l}]
+    set top_y [expr {$y2 - $strap_end}]
+    set bottom_y [expr {$y1 - $mim_m5 + $strap_m5 / 2}]
+    foreach {net strap_y} [list $top $top_y $bottom $bottom_y] {
+        lassign $range($net) low high
+        if {$strap_y < $low || $strap_y > $high} {
+            error "capacitor strap of $net at $strap_y misses its spine ($low to $high)"
+        }
+    }
+
+    # plates and Vmim
+    rect mimcap $x1 $y1 $x2 $y2
+    rect m5 [expr {$x1 - $mim_m5}] [expr {$y1 - $mim_m5}] [expr {$x2 + $mim_m5}] [expr {$y2 + $mim_m5}]
+    rect m6 [expr {$x1 + $mim_cc}] [expr {$y1 + $mim_cc}] [expr {$x2 - $mim_cc}] [expr {$y2 - $mim_cc}]
+    pend via mimcc [expr {$x1 + $mim_cc}] [expr {$y1 + $mim_cc}] [expr {$x2 - $mim_cc}] [expr {$y2 - $mim_cc}]
+
+    # straps to the spines
+    set bx $sx($bottom)
+    rect m5 [expr {$x2 + $mim_m5}] [expr {$bottom_y - $strap_m5 / 2}] [expr {$bx + 0.50}] [expr {$bottom_y + $strap_m5 / 2}]
+    via_stack $bx $bottom_y 0
+    set tx $sx($top)
+    rect m6 [expr {$x2 - $mim_cc}] [expr {$top_y - $strap_m6 / 2}] [expr {$tx + $strap_m6 / 2}] [expr {$top_y + $strap_m6 / 2}]
+    via_stack $tx $top_y 1
+}
+
+# -----------------------------------------------------------------------------
 # Cell
 # -----------------------------------------------------------------------------
 
@@ -389,6 +469,7 @@ proc core::draw {cell} {
     variable spine_gap
     variable row_gap
     variable pending
+    variable caps
 
     array unset stubs
     array unset track_y
@@ -423,12 +504,16 @@ proc core::draw {cell} {
         add_net $net
     }
 
-    # spines for ports and for nets in more than one channel
+    # spines for ports, capacitor plates and nets in more than one channel
+    set plates {}
+    dict for {name cap} $caps {
+        lappend plates [dict get $cap top] [dict get $cap bottom]
+    }
     set spine_x [expr {$width + $spine_gap}]
     array set spine {}
     foreach net [concat $ports $nets] {
         if {[info exists spine($net)]} continue
-        if {$net in $ports || [llength [lsort -unique $used($net)]] > 1} {
+        if {$net in $ports || $net in $plates || [llength [lsort -unique $used($net)]] > 1} {
             set spine($net) $spine_x
             set spine_x [expr {$spine_x + $pitch + 0.10}]
         }
@@ -459,6 +544,10 @@ proc core::draw {cell} {
         set y2 [expr {max([lindex $ys end] + 0.15, $y1 + 0.60)}]
         rect m3 [expr {$spine($net) - $wire / 2}] $y1 [expr {$spine($net) + $wire / 2}] $y2
         set label_y($net) [expr {($y1 + $y2) / 2.0}]
+    }
+
+    dict for {name cap} $caps {
+        draw_capacitor $cap 0.0 spine spine_y
     }
 
     flush contact

@@ -29,8 +29,17 @@ core::device     M5    pmos  1.5   8     2      n2   vss  t2   zs
 core::device     M6    pmos  1.5   8     2      o2   vss  t2   x
 core::device     M13   nmos  0.5   4     2      n2   n2   vss  vss
 core::device     M14   nmos  0.5   4     2      o2   n2   vss  vss
-core::device     M7    nmos  20    12.5  2      z    o2   vss  vss
+core::device     M7    nmos  16    6     2      z    o2   vss  vss
 core::device     M15   pmos  8     4     2      z    vpb  vdd  vdd
+
+# Z boost
+core::device     MF    nmos  10    4     2      vdd  vg   z    vss
+core::device     MR    nmos  0.5   4     1      vg   vg   z    vss
+core::device     MIR   pmos  0.5   40    1      vg   vpb  vdd  vdd
+
+# MIM on vg, drawn over the rows
+#                name  w     l     top  bottom
+core::capacitor  CG    36    36    vg   vss
 
 # row-end dummies of the bulk-driven pairs, shorted to vdd
 core::device     DYX   pmos  24    4     2      vdd  vdd  vdd  vdd
@@ -42,10 +51,11 @@ core::device     DXZ   pmos  1.5   8     2      vdd  vdd  vdd  vdd
 core::row  M3  M4
 core::row  M4  M3
 core::row  M9  M10 M10 M9
-core::row  M13 M14 M14 M13 M8 M16 M16 M8 M7 M7
+core::row  M13 M14 M14 M13 M8 M16 M16 M8 M7 M7 MF MR MF
 core::row  DYX M1  M2  M2  M1  M1  M2  M2  M1  DYX
 core::row  DXZ M5  M6  M6  M5  DXZ
 core::row  M11 M12 M12 M11 M15 M15 MT1 MT2
+core::row  MIR
 
 core::ports {vdd vss y ys x z zs vcm vpb vgp}
 
