@@ -157,8 +157,58 @@ excitation, code 0 and the reference selected (``offset_before_trim_mv``,
 13.0 mV (fast) in magnitude over the 10 mismatch samples. The gain error after
 trim is given in the README's table of results.
 
-No layout is drawn yet, so no area is reported. cap_x alone is 13,290 um2 of
-cap_cmim, and the two comparator input capacitors add 3,730 um2.
+The drawn core cells have the areas below, as ``signoff run
+signoff/core.toml`` reports them (``CELL.area_um2``). The 36 um square
+cap_cmim of the Z boost lies over the vcii's lower rows, so it adds no area of
+its own. cap_x alone is 13,290 um2 of cap_cmim, and the two comparator input
+capacitors add 3,730 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+   * - vcii
+     - 9,955.5
+   * - bias_mirror
+     - 671
+
+Magic extracts no n-well capacitance, so the wells of the bulk-driven inputs
+are estimated from the drawn GDS by ``scripts/well_cap.py`` (``make
+well-cap``). The kit models no plain n-well diode, so the zero-bias area and
+perimeter values of its isolation box's outer junction, n-type well to
+substrate (``diodes.lib``, ``ddnwpsub``), are taken: 0.070 fF/um2 and
+0.471 fF/um. Reverse bias only lowers them. The estimates are listed in the
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wells
+     - Area (um2)
+     - Perimeter (um)
+     - Capacitance (fF)
+   * - ys
+     - 3
+     - 285.6
+     - 122.9
+     - 78.0
+   * - vcm
+     - 2
+     - 288.0
+     - 96.6
+     - 65.7
+   * - zs
+     - 2
+     - 39.3
+     - 45.6
+     - 24.3
+   * - x
+     - 1
+     - 39.6
+     - 41.8
+     - 22.5
 
 6. Verification
 ===============

@@ -8,7 +8,7 @@ LAYOUT_GDS   := $(addprefix $(LAYOUT_DIR)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE   ?= python3
 
-.PHONY: layout layout-plot layout-parts
+.PHONY: layout layout-plot layout-parts well-cap
 
 layout: $(LAYOUT_GDS)
 
@@ -30,6 +30,10 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/units.tcl scripts/mark_rhigh.py
 layout-plot: $(LAYOUT_GDS)
 	@mkdir -p doc/plots
 	$(PYTHON_EXE) scripts/plot_layout.py doc/plots/core_layout.png $(LAYOUT_GDS)
+
+# n-well capacitance of the bulk-driven inputs, which Magic does not extract
+well-cap: $(LAYOUT_DIR)/vcii.gds
+	$(PYTHON_EXE) scripts/well_cap.py $< --top vcii
 
 # rhigh strips and a MOS capacitor through the same procs, DRC and LVS only
 $(LAYOUT_DIR)/layout_parts.gds: tests/cases/layout_parts.tcl layout/units.tcl scripts/mark_rhigh.py

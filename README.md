@@ -49,7 +49,7 @@ Two commands set up a fresh machine and run it, from the project's root, as root
 | Main job: build, then one trim search of the whole channel at the typical corner | `bash .ci/setup && make trim` |
 | Tests: build, pytest, then `signoff run` on every configuration in `signoff/` | `bash .ci/setup && make test` |
 
-`.ci/run` is the second command. A whole CI run (`.ci/run` in a fresh clone with an empty HOME) takes about 2.5 minutes on 8 cores, of which `signoff run` takes about 2 minutes. One trim run at tt takes about 26 s of CPU (`signoff sim signoff/channel.toml trim --corner tt --samples 0`). Other targets are `make trim-sweep` (all 32 trim codes at each corner, recorded in `doc/results/trim_sweep.txt`) `make blocks` (VCII block benches and the rhigh check, recorded in `doc/results/blocks.txt`), `make layout` (GDS of the drawn core in `build/layout/`) `make layout-plot` (its picture, `doc/plots/core_layout.png`) and `make rule-check` (LU.b and the wide-metal spacing rules on the drawn GDS, measured by the project's own script).
+`.ci/run` is the second command. A whole CI run (`.ci/run` in a fresh clone with an empty HOME) takes about 2.5 minutes on 8 cores, of which `signoff run` takes about 2 minutes. One trim run at tt takes about 26 s of CPU (`signoff sim signoff/channel.toml trim --corner tt --samples 0`). Other targets are `make trim-sweep` (all 32 trim codes at each corner, recorded in `doc/results/trim_sweep.txt`) `make blocks` (VCII block benches and the rhigh check, recorded in `doc/results/blocks.txt`), `make layout` (GDS of the drawn core in `build/layout/`) `make layout-plot` (its picture, `doc/plots/core_layout.png`) `make rule-check` (LU.b and the wide-metal spacing rules on the drawn GDS, measured by the project's own script) and `make well-cap` (n-well capacitance of the vcii's bulk-driven inputs, estimated from the GDS).
 
 ## 3. Tools
 
