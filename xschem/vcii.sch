@@ -1,270 +1,209 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=y}
-C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=ys}
-C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=x}
-C {devices/opin.sym} -400 -200 0 0 {name=p6 lab=z}
-C {devices/ipin.sym} -400 -160 0 0 {name=p7 lab=zs}
-C {devices/ipin.sym} -400 -120 0 0 {name=p8 lab=vcm}
-C {devices/ipin.sym} -400 -80 0 0 {name=p9 lab=vpb}
-C {devices/ipin.sym} -400 -40 0 0 {name=p10 lab=vgp}
-T {Y-X current buffer} 0 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MT1
-l=4u
-w=3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -370 0 0 {name=l11 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} -20 -400 2 0 {name=l12 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 20 -430 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 -400 0 0 {name=l14 sig_type=std_logic lab=vdd}
-T {MT1 3u/4u} 40 -420 0 0 0.2 0.2 {}
-T {300 nA tail, bulk gm sets the Y-X crossover near 400 kHz} 40 -395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1
-l=4u
-w=48u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -170 0 0 {name=l15 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} -20 -200 2 0 {name=l16 sig_type=std_logic lab=vgp}
-C {devices/lab_pin.sym} 20 -230 0 0 {name=l17 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 20 -200 0 0 {name=l18 sig_type=std_logic lab=ys}
-T {M1 48u/4u} 40 -220 0 0 0.2 0.2 {}
-T {bulk-driven sense input, wide for weak inversion} 40 -195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M2
-l=4u
-w=48u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 -170 0 0 {name=l19 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 380 -200 2 0 {name=l20 sig_type=std_logic lab=vgp}
-C {devices/lab_pin.sym} 420 -230 0 0 {name=l21 sig_type=std_logic lab=t1}
-C {devices/lab_pin.sym} 420 -200 0 0 {name=l22 sig_type=std_logic lab=vcm}
-T {M2 48u/4u} 440 -220 0 0 0.2 0.2 {}
-T {bulk-driven reference input at vcm} 440 -195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M9
-l=20u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l23 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} -20 0 2 0 {name=l24 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {M9 0.5u/20u} 40 -20 0 0 0.2 0.2 {}
-T {mirror diode, narrow and long for low gds} 40 5 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M10
-l=20u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l27 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 380 0 2 0 {name=l28 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {M10 0.5u/20u} 440 -20 0 0 0.2 0.2 {}
-T {mirror output} 440 5 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -200 0 0 {name=M8
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 -230 0 0 {name=l31 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 780 -200 2 0 {name=l32 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 820 -170 0 0 {name=l33 sig_type=std_logic lab=d3}
-C {devices/lab_pin.sym} 820 -200 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {M8 4u/2u} 840 -220 0 0 0.2 0.2 {}
-T {Y driver, small gate keeps o1 fast, its current goes into M3} 840 -195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3
-l=40u
-w=10u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l35 sig_type=std_logic lab=d3}
-C {devices/lab_pin.sym} 780 0 2 0 {name=l36 sig_type=std_logic lab=d3}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {M3 10u/40u} 840 -20 0 0 0.2 0.2 {}
-T {diode of the X mirror, large area for dI, outside the Y loop} 840 5 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=M16
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -230 0 0 {name=l39 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1180 -200 2 0 {name=l40 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 1220 -170 0 0 {name=l41 sig_type=std_logic lab=d4}
-C {devices/lab_pin.sym} 1220 -200 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {M16 4u/2u} 1240 -220 0 0 0.2 0.2 {}
-T {copy of M8, holds M4 at the drain voltage of M3} 1240 -195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4
-l=40u
-w=10u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l43 sig_type=std_logic lab=d4}
-C {devices/lab_pin.sym} 1180 0 2 0 {name=l44 sig_type=std_logic lab=d3}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {M4 10u/40u} 1240 -20 0 0 0.2 0.2 {}
-T {copy of M3 gives the X current} 1240 5 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=M11
-l=8u
-w=5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 -370 0 0 {name=l47 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 780 -400 2 0 {name=l48 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 820 -430 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 -400 0 0 {name=l50 sig_type=std_logic lab=vdd}
-T {M11 5u/8u} 840 -420 0 0 0.2 0.2 {}
-T {250 nA load of M8, long for matching and low gds at X} 840 -395 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -400 0 0 {name=M12
-l=8u
-w=5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 -370 0 0 {name=l51 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1180 -400 2 0 {name=l52 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 1220 -430 0 0 {name=l53 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 -400 0 0 {name=l54 sig_type=std_logic lab=vdd}
-T {M12 5u/8u} 1240 -420 0 0 0.2 0.2 {}
-T {250 nA load of M16, its current error reaches Y through Rf} 1240 -395 0 0 0.2 0.2 {}
-T {X-Z voltage follower} 0 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MT2
-l=4u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l55 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} -20 400 2 0 {name=l56 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l57 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l58 sig_type=std_logic lab=vdd}
-T {MT2 0.5u/4u} 40 380 0 0 0.2 0.2 {}
-T {50 nA tail, low bulk gm keeps the crossover under the Z pole} 40 405 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M5
-l=8u
-w=1.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l59 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} -20 600 2 0 {name=l60 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l61 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l62 sig_type=std_logic lab=zs}
-T {M5 1.5u/8u} 40 580 0 0 0.2 0.2 {}
-T {bulk-driven feedback input, long L lifts t2 for headroom when fast} 40 605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M6
-l=8u
-w=1.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 630 0 0 {name=l63 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 380 600 2 0 {name=l64 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 570 0 0 {name=l65 sig_type=std_logic lab=t2}
-C {devices/lab_pin.sym} 420 600 0 0 {name=l66 sig_type=std_logic lab=x}
-T {M6 1.5u/8u} 440 580 0 0 0.2 0.2 {}
-T {bulk-driven input from X} 440 605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M13
-l=4u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l67 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} -20 800 2 0 {name=l68 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {M13 0.5u/4u} 40 780 0 0 0.2 0.2 {}
-T {mirror diode} 40 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M14
-l=4u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 420 770 0 0 {name=l71 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 380 800 2 0 {name=l72 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 420 830 0 0 {name=l73 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 800 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {M14 0.5u/4u} 440 780 0 0 0.2 0.2 {}
-T {mirror output} 440 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M7
-l=12.5u
-w=20u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 770 0 0 {name=l75 sig_type=std_logic lab=z}
-C {devices/lab_pin.sym} 780 800 2 0 {name=l76 sig_type=std_logic lab=o2}
-C {devices/lab_pin.sym} 820 830 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {M7 20u/12.5u} 840 780 0 0 0.2 0.2 {}
-T {Z driver, gate area sets the dominant pole at o2} 840 805 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M15
-l=4u
-w=8u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l79 sig_type=std_logic lab=z}
-C {devices/lab_pin.sym} 780 400 2 0 {name=l80 sig_type=std_logic lab=vpb}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l81 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l82 sig_type=std_logic lab=vdd}
-T {M15 8u/4u} 840 380 0 0 0.2 0.2 {}
-T {800 nA load of M7, large against the Rf current} 840 405 0 0 0.2 0.2 {}
+C {iopin.sym} -60 -400 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -60 260 0 1 {name=p2 lab=vss}
+C {iopin.sym} 660 -160 0 0 {name=p3 lab=y}
+C {ipin.sym} 0 -160 0 0 {name=p4 lab=ys}
+C {opin.sym} 1160 -160 0 0 {name=p5 lab=x}
+C {opin.sym} 2840 0 0 0 {name=p6 lab=z}
+C {ipin.sym} 1500 -160 0 0 {name=p7 lab=zs}
+C {ipin.sym} 340 -160 0 1 {name=p8 lab=vcm}
+C {ipin.sym} 0 -320 0 0 {name=p9 lab=vpb}
+C {ipin.sym} 180 -110 3 0 {name=p10 lab=vgp}
+L 4 -60 -640 3100 -640 {}
+L 4 -60 -580 3100 -580 {}
+T {vcii.sch  --  bulk-driven second-generation voltage conveyor} -40 -630 0 0 0.4 0.4 {}
+T {Y-X current buffer} -60 -510 0 0 0.3 0.3 {}
+L 4 -60 -475 1400 -475 {}
+T {X-Z voltage follower} 1440 -510 0 0 0.3 0.3 {}
+L 4 1440 -475 2340 -475 {}
+T {Z boost} 2380 -510 0 0 0.3 0.3 {}
+L 4 2380 -475 3100 -475 {}
+C {lab_pin.sym} 80 -240 0 0 {name=l1 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 80 -40 0 0 {name=l2 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 480 -50 0 0 {name=l3 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 680 90 0 0 {name=l4 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1100 60 0 1 {name=l5 sig_type=std_logic lab=d4}
+C {lab_pin.sym} 1580 -240 0 0 {name=l6 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 1580 -40 0 0 {name=l7 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1980 -50 0 0 {name=l8 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 2580 -240 0 0 {name=l9 sig_type=std_logic lab=vg}
+N -60 -400 180 -400 {lab=vdd}
+N 180 -400 600 -400 {lab=vdd}
+N 600 -400 1100 -400 {lab=vdd}
+N 1100 -400 1680 -400 {lab=vdd}
+N 1680 -400 2100 -400 {lab=vdd}
+N 2100 -400 2460 -400 {lab=vdd}
+N 2460 -400 2760 -400 {lab=vdd}
+N -60 260 80 260 {lab=vss}
+N 80 260 280 260 {lab=vss}
+N 280 260 600 260 {lab=vss}
+N 600 260 1100 260 {lab=vss}
+N 1100 260 1580 260 {lab=vss}
+N 1580 260 1780 260 {lab=vss}
+N 1780 260 2100 260 {lab=vss}
+N 180 -400 180 -350 {lab=vdd}
+N 0 -320 140 -320 {lab=vpb}
+N 180 -290 180 -240 {lab=t1}
+N 80 -240 180 -240 {lab=t1}
+N 180 -240 280 -240 {lab=t1}
+N 80 -240 80 -190 {lab=t1}
+N 280 -240 280 -190 {lab=t1}
+N 0 -160 80 -160 {lab=ys}
+N 280 -160 340 -160 {lab=vcm}
+N 120 -160 180 -160 {lab=vgp}
+N 180 -160 240 -160 {lab=vgp}
+N 180 -160 180 -110 {lab=vgp}
+N 80 -130 80 -40 {lab=n1}
+N 80 -40 80 30 {lab=n1}
+N 80 -40 150 -40 {lab=n1}
+N 150 -40 150 60 {lab=n1}
+N 120 60 150 60 {lab=n1}
+N 150 60 240 60 {lab=n1}
+N 80 90 80 260 {lab=vss}
+N 280 90 280 260 {lab=vss}
+N 280 -130 280 -50 {lab=o1}
+N 280 -50 280 30 {lab=o1}
+N 280 -50 480 -50 {lab=o1}
+N 480 -50 560 -50 {lab=o1}
+N 480 -50 480 30 {lab=o1}
+N 480 30 1000 30 {lab=o1}
+N 1000 30 1000 -50 {lab=o1}
+N 1000 -50 1060 -50 {lab=o1}
+N 600 -400 600 -350 {lab=vdd}
+N 600 -290 600 -160 {lab=y}
+N 600 -160 600 -80 {lab=y}
+N 600 -160 660 -160 {lab=y}
+N 600 -20 600 90 {lab=d3}
+N 600 90 600 130 {lab=d3}
+N 600 90 680 90 {lab=d3}
+N 680 90 680 160 {lab=d3}
+N 640 160 680 160 {lab=d3}
+N 680 160 1060 160 {lab=d3}
+N 600 190 600 260 {lab=vss}
+N 1100 -400 1100 -350 {lab=vdd}
+N 1100 -290 1100 -160 {lab=x}
+N 1100 -160 1100 -80 {lab=x}
+N 1100 -160 1160 -160 {lab=x}
+N 1100 -20 1100 60 {lab=d4}
+N 1100 60 1100 130 {lab=d4}
+N 1100 190 1100 260 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -320 0 0 {name=MT1 l=4u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 180 -320 180 -350 {lab=vdd}
+T {3u/4u  300 nA tail, three vpb units} 250 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -160 0 1 {name=M1 l=4u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {48u/4u  bulk-driven sense input} -150 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -160 0 0 {name=M2 l=4u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {48u/4u  bulk-driven input at vcm} 300 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 1 {name=M9 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 80 60 80 90 {lab=vss}
+T {0.5u/20u  mirror diode, long for low gds} -150 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 60 0 0 {name=M10 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 280 60 280 90 {lab=vss}
+T {0.5u/20u  mirror output} 370 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -320 0 0 {name=M11 l=8u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 560 -320 0 0 {name=l10 sig_type=std_logic lab=vpb}
+N 600 -320 600 -350 {lab=vdd}
+T {5u/8u  250 nA load of M8, long to match} 680 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -50 0 0 {name=M8 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 600 -50 660 -50 {lab=vss}
+C {lab_pin.sym} 660 -50 0 1 {name=l11 sig_type=std_logic lab=vss}
+T {4u/2u  Y driver, small gate, fast o1} 680 -85 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 160 0 1 {name=M3 l=40u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 600 160 600 190 {lab=vss}
+T {10u/40u  X mirror diode, large for dI} 700 115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -320 0 0 {name=M12 l=8u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 -320 0 0 {name=l12 sig_type=std_logic lab=vpb}
+N 1100 -320 1100 -350 {lab=vdd}
+T {5u/8u  250 nA load of M16, error reaches Y} 1180 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -50 0 0 {name=M16 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1100 -50 1160 -50 {lab=vss}
+C {lab_pin.sym} 1160 -50 0 1 {name=l13 sig_type=std_logic lab=vss}
+T {4u/2u  copy of M8, M4 drain as M3} 1180 -85 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 160 0 0 {name=M4 l=40u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1100 160 1100 190 {lab=vss}
+T {10u/40u  copy of M3, X current} 1190 135 0 0 0.2 0.2 {}
+N 1680 -400 1680 -350 {lab=vdd}
+N 1680 -290 1680 -240 {lab=t2}
+N 1580 -240 1680 -240 {lab=t2}
+N 1680 -240 1780 -240 {lab=t2}
+N 1580 -240 1580 -190 {lab=t2}
+N 1780 -240 1780 -190 {lab=t2}
+N 1500 -160 1580 -160 {lab=zs}
+N 1620 -160 1680 -160 {lab=vss}
+N 1680 -160 1740 -160 {lab=vss}
+N 1680 -160 1680 -120 {lab=vss}
+N 1580 -130 1580 -40 {lab=n2}
+N 1580 -40 1580 30 {lab=n2}
+N 1580 -40 1650 -40 {lab=n2}
+N 1650 -40 1650 60 {lab=n2}
+N 1620 60 1650 60 {lab=n2}
+N 1650 60 1740 60 {lab=n2}
+N 1580 90 1580 260 {lab=vss}
+N 1780 90 1780 260 {lab=vss}
+N 1780 -130 1780 -50 {lab=o2}
+N 1780 -50 1780 30 {lab=o2}
+N 1780 -50 1980 -50 {lab=o2}
+N 1980 -50 1980 60 {lab=o2}
+N 1980 60 2060 60 {lab=o2}
+N 2100 -400 2100 -350 {lab=vdd}
+N 2100 -290 2100 0 {lab=z}
+N 2100 0 2100 30 {lab=z}
+N 2100 90 2100 260 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -320 0 0 {name=MT2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1640 -320 0 0 {name=l14 sig_type=std_logic lab=vpb}
+N 1680 -320 1680 -350 {lab=vdd}
+T {0.5u/4u  50 nA tail, low bulk gm} 1750 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -160 0 1 {name=M5 l=8u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5u/8u  bulk-driven feedback input} 1350 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -160 0 0 {name=M6 l=8u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1780 -160 1840 -160 {lab=x}
+C {lab_pin.sym} 1840 -160 0 1 {name=l15 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1680 -120 3 0 {name=l16 sig_type=std_logic lab=vss}
+T {1.5u/8u  bulk-driven input from X} 1800 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 1 {name=M13 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1580 60 1580 90 {lab=vss}
+T {0.5u/4u  mirror diode} 1400 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 0 0 {name=M14 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1780 60 1780 90 {lab=vss}
+T {0.5u/4u  mirror output} 1870 35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -320 0 0 {name=M15 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2060 -320 0 0 {name=l17 sig_type=std_logic lab=vpb}
+N 2100 -320 2100 -350 {lab=vdd}
+T {8u/4u  800 nA pull-up of Z} 2170 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 60 0 0 {name=M7 l=6u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2100 60 2100 90 {lab=vss}
+T {16u/6u  Z pull-down, area sets o2 pole} 2190 35 0 0 0.2 0.2 {}
+N 2460 -400 2460 -350 {lab=vdd}
+N 2760 -400 2760 -190 {lab=vdd}
+N 2460 -290 2460 -240 {lab=vg}
+N 2460 -240 2460 -190 {lab=vg}
+N 2460 -240 2580 -240 {lab=vg}
+N 2580 -240 2580 -160 {lab=vg}
+N 2500 -160 2580 -160 {lab=vg}
+N 2580 -160 2720 -160 {lab=vg}
+N 2580 -160 2580 -130 {lab=vg}
+N 2460 -130 2460 0 {lab=z}
+N 2100 0 2460 0 {lab=z}
+N 2460 0 2760 0 {lab=z}
+N 2760 -130 2760 0 {lab=z}
+N 2760 0 2840 0 {lab=z}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 -320 0 0 {name=MIR l=40u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -320 0 0 {name=l18 sig_type=std_logic lab=vpb}
+N 2460 -320 2460 -350 {lab=vdd}
+T {0.5u/40u  6 nA into MR, long L} 2530 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -160 0 1 {name=MR l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2460 -160 2400 -160 {lab=vss}
+C {lab_pin.sym} 2400 -160 0 0 {name=l19 sig_type=std_logic lab=vss}
+T {0.5u/4u  replica, vg a Vgs above Z} 2200 -215 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2740 -160 0 0 {name=MF l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2760 -160 2820 -160 {lab=vss}
+C {lab_pin.sym} 2820 -160 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {10u/4u  0.5 uA follower, boosts a falling Z} 2850 -195 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2580 -100 0 0 {name=CG model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2580 -70 3 0 {name=l21 sig_type=std_logic lab=vss}
+T {36u x 36u  2 pF holds vg} 2600 -40 0 0 0.2 0.2 {}

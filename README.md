@@ -76,7 +76,7 @@ The table lists where each part lives.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: bias_mirror, vcii, mux, trim_array, comparator, cap_x |
-| `scripts/` | generators of the regular schematics (`gen_vcii.py`, `gen_trim_array.py`) |
+| `scripts/` | generator of the regular trim array schematic (`gen_trim_array.py`) |
 | `scripts/rule_check.py`, `mk/rules.mk` | the project's own check of LU.b and wide-metal spacing |
 | `spice/channel.spice` | the channel, hand-written |
 | `rtl/trim_search.sv`, `mk/logic.mk` | trim search logic and its d_cosim build |
