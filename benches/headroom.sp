@@ -2,6 +2,9 @@ VCII and bias mirror saturation margins after a DC trim search
 * ============================================================================
 * headroom.sp  --  vds - vdsat of the VCII and bias mirror devices
 * ============================================================================
+* A template for sourwood.headroom, which fills in the device probes found in
+* the simulated netlist. Devices of an extracted cell are renumbered, so they
+* are found by their nets.
 
 .include benches/board.inc
 .include benches/trim_dc.inc
@@ -28,57 +31,29 @@ czfixture z_fixture 0 2p
 
 .control
 set noaskquit
-
-* Devices meant to be saturated, apart from the X stack M4 and M16. Diodes
-* are left out, because their vds is their vgs.
-set nmos   = ( xm10 xm8 xm14 xm7 xmf )
-set pmos   = ( xmt1 xm1 xm2 xm11 xm12 xmt2 xm5 xm6 xm15 xmir )
-
-* Results live in the const plot, since every op opens a plot of its own.
-setplot const
-let worst = 1
-set worst_device = none
+set probes    = ( {PROBES} )
+set stack_m4  = ( {STACK_M4} )
+set stack_m16 = ( {STACK_M16} )
 
 * R1 = 800 kOhm and 3.2 MOhm, and 490 kOhm for Z near 0.11 V
 foreach resistance 800k 3.2meg 490k
   alter rsens = $resistance
   op
   let z_level = v(vout)
-  echo "z_level_v = $&z_level"
-  foreach device $nmos
-    let margin = @n.xdut.xcore.xvcii.{$device}.nsg13_lv_nmos[vsat]
-    if margin < worst
-      let worst = margin
-      set worst_device = "$device"
-    end
+  echo "z_level $resistance = $&z_level"
+  foreach device $probes
+    let margin = @n.{$device}[vsat]
+    echo "margin device $resistance $device = $&margin"
   end
-  foreach device $pmos
-    let margin = @n.xdut.xcore.xvcii.{$device}.nsg13_lv_pmos[vsat]
-    if margin < worst
-      let worst = margin
-      set worst_device = "$device"
-    end
+  foreach device $stack_m4
+    let margin = @n.{$device}[vsat]
+    echo "margin m4 $resistance $device = $&margin"
   end
-  let margin = @n.xdut.xcore.xbias.xmn1.nsg13_lv_nmos[vsat]
-  if margin < worst
-    let worst = margin
-    set worst_device = "xmn1"
+  foreach device $stack_m16
+    let margin = @n.{$device}[vsat]
+    echo "margin m16 $resistance $device = $&margin"
   end
-  let margin = @n.xdut.xcore.xbias.xmp1.nsg13_lv_pmos[vsat]
-  if margin < worst
-    let worst = margin
-    set worst_device = "xmp1"
-  end
-
-  * X stack
-  let m4_mv = 1000*@n.xdut.xcore.xvcii.xm4.nsg13_lv_nmos[vsat]
-  let m16_mv = 1000*@n.xdut.xcore.xvcii.xm16.nsg13_lv_nmos[vsat]
-  echo "x_stack_m4_mv = $&m4_mv"
-  echo "x_stack_m16_mv = $&m16_mv"
 end
-let worst_mv = 1000*worst
-echo "saturation_margin_mv = $&worst_mv"
-echo "saturation_worst: $worst_device"
 
 * r_x at X = 0.29 V
 dc vxfixture 0.28 0.30 0.02

@@ -5,11 +5,11 @@ loop gains with estimated n-well capacitance at the bulk-driven inputs
 
 * Magic's extraction leaves the n-wells of the bulk-driven units without
 * capacitance, and PSP has no well diode. Each input well is loaded here with
-* the estimate of scripts/well_cap.py from the drawn GDS.
-cwell_ys  ys     0 WELL_YS
-cwell_vcm vcm    0 WELL_VCM
-cwell_zs  zs     0 WELL_ZS
-cwell_x   xdut.x 0 WELL_X
+* the zero-bias estimate that scripts/well_cap.py prints for the drawn GDS.
+cwell_ys  ys     0 78f
+cwell_vcm vcm    0 65.7f
+cwell_zs  zs     0 24.3f
+cwell_x   xdut.x 0 22.5f
 
 .include benches/loop.inc
 .end

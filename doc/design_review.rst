@@ -125,3 +125,131 @@ that covers it.
        3.2 MOhm. The loop bench runs both loops at both values, and every
        value is judged.
      - Rows ``phase_margin_xz`` and ``phase_margin_yx`` (loop bench).
+
+3. Review of the landed channel and the revised plan
+====================================================
+
+Simulating the landed channel found the first seven cases below, and a review
+of the revised plan found the other ten. Each was checked with the shortest
+bench that shows it. The table gives the failing case, its severity, the fix
+and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The DC search left the trim inputs at the last trial, so the pole,
+       loop and noise benches analysed one code high whenever the last bit
+       was 0 (13 mV at slow).
+     - serious
+     - The search ends in the logic's final state (code, half inserted,
+       sensor selected), prints it and the DC output, and stops unless
+       ``|vout - 0.6|`` lies within 10 % of the excitation.
+     - ``benches/dc_search.inc`` in every DC-trimmed bench.
+   * - 13
+     - A 2 pF sampler reset to vss left the sample 9 to 39 mV off after a
+       5 us track phase.
+     - serious
+     - A follower pull-up from vdd to Z, its gate held one replica Vgs above
+       Z on a 2 pF MIM, boosts exponentially while Z is low. It does not wait
+       for o2.
+     - Rows ``sampler_from_vss`` (2 mV) and ``sampler_from_last`` (0.2 mV);
+       the sampler bench prints 3.2 MOhm, the dip and the forward bias.
+   * - 14
+     - The 750 kOhm load at Z that gave the X-Z loop its margin sat outside
+       the VCII.
+     - serious
+     - The load is gone. The follower's own conductance above the corner of
+       its gate is inside the cell and lifts the Z pole.
+     - Rows ``phase_margin_xz`` and ``core_phase_margin_xz``.
+   * - 15
+     - The cascode M16 and the X-Z first stage were out of saturation.
+     - serious
+     - Partly fixed. M16 stays with M8's copy as its bias. The headroom bench
+       measures every device, and the analysis of its unmet cases is in
+       ``signoff/pending``.
+     - Row ``saturation`` (pending); the X stack margins and r_x printed.
+   * - 16
+     - The idle comparator sat in its evaluate state (17 nA at tt, 231 nA
+       at fast).
+     - moderate
+     - The kit gate now gives ``clk | ~cmp_en``, so the stopped comparator
+       rests in reset, and the enable changes on the rising edge.
+     - Rows ``comparator_firings``, ``comparator_firings_after_done`` and
+       ``power``.
+   * - 17
+     - The vcii and bias_mirror schematics were sheets of labelled pins.
+     - moderate
+     - Both are wired xschem schematics, and their generator is retired.
+     - LVS of the drawn core.
+   * - 18
+     - Loop gain was computed twice, and records disagreed.
+     - minor
+     - One Tian measurement (``sourwood.loop``) serves every loop bench, and
+       the results tables are generated from ``values.csv`` by
+       ``scripts/results_table.py``.
+     - ``tests/test_results_table.py``.
+   * - 19
+     - A class-AB stage driven from o2 could not recover Z in 0.3 us, and a
+       push-pull M15 would cut the margin.
+     - serious
+     - As case 13. The boost senses Z directly and is in place when the loop
+       benches run.
+     - Sampler rows; ``phase_margin_xz``.
+   * - 20
+     - M4 and M16 cannot both keep 50 mV above vdsat in 0.3 V at X.
+     - serious
+     - M16 is kept, because dropping it doubled the pole. Its margin and
+       r_x are printed by the headroom bench.
+     - Headroom bench.
+   * - 21
+     - A resistive r_y and r_z cannot track the pole within 5 %.
+     - serious
+     - Not in this release. The Verilog-A model is listed in
+       ``signoff/pending``.
+     - Row ``model_pole`` (pending).
+   * - 22
+     - The comparator enable changed in the wrong clock phase.
+     - moderate
+     - The enable is registered on the rising edge.
+     - Trim bench firing rows.
+   * - 23
+     - Benches depended on more search state than the code.
+     - moderate
+     - As case 12.
+     - ``benches/dc_search.inc``.
+   * - 24
+     - The power allowance mixed two bases.
+     - moderate
+     - The power bench counts every source but the excitation.
+     - Row ``power``.
+   * - 25
+     - The core-alone loop bench did not match the channel.
+     - moderate
+     - ``core_loop`` loads Z with 2 pF and about 800 kOhm of rhigh to a
+       vcm-held Y, with X held at 0.30 and 0.525 V.
+     - Row ``core_phase_margin_xz``.
+   * - 26
+     - The forward-bias window left out the sampler dip.
+     - moderate
+     - The sampler bench prints the forward bias and its time above 0.3 V,
+       and the headroom bench runs with Z near 0.11 V.
+     - Sampler and headroom benches; row ``junction_bias``.
+   * - 27
+     - The sampler error was outside the accuracy budget.
+     - moderate
+     - The sampler rows hold it to 2 mV at 800 kOhm. The ADC must not sample
+       during a trim search.
+     - Sampler rows.
+   * - 28
+     - The extracted core has no n-well capacitance.
+     - minor
+     - ``make wells`` runs the loop bench once with the zero-bias well
+       estimate of ``scripts/well_cap.py`` at each bulk-driven input.
+     - ``doc/results/wells.txt``.

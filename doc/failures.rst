@@ -81,6 +81,49 @@ table gives the symptom, the cause and the fix.
        moves with R1, reach Y through Rf.
      - M11 and M12 are 5u/8u. The worst of 60 values is 10.92 mV.
 
+   * - A 2 pF ADC sampler reset to vss left the sample 9.6 mV off at 800 kOhm
+       and 32.7 mV off at 3.2 MOhm after a 5 us track phase (tt).
+     - Z fell to 0.04 V, o2 slewed down at the first stage's 50 nA and back,
+       and Z overshot. Z sits in the filter's feedback path, so X moved too.
+     - A follower pull-up MF from vdd to Z with its gate vg held on a 2 pF
+       MIM one replica Vgs (MR) above Z. A fast dip raises MF's Vgs by the
+       dip, so its current grows exponentially until Z is back. Worst error
+       1.03 mV from vss and 0.1 mV from the last sample (schematic).
+   * - A capacitor from Z to the gate of M15, biased by its own diode, did
+       not recover Z (17.7 mV at tt).
+     - The diode recharged the gate during the dip, and the gate overshot
+       as Z came back, which cut M15 off.
+     - Replaced by the held follower above.
+   * - With the follower at 0.5 uA and 1 um long devices, the X-Z loop
+       crossed over at 18 to 27 kHz with 13 to 43 degrees and the pole moved
+       to 19.5 kHz.
+     - MF's transconductance shunted Z above the corner of vg, so the
+       second stage had a gain near 1 at the filter pole. DIBL between MR
+       (vds = vgs) and MF (vds near vdd) made MF carry 220 times MR's current
+       at L = 1 um.
+     - MF and MR at L = 4 um, and M7 cut from 20u/12.5u to 16u/6u, so o2 is a
+       faster node. The X-Z margin is 76 to 78 degrees and the pole
+       10.5 to 12.5 kHz (schematic).
+   * - Dropping the cascode M16 doubled the pole to 21 kHz and gave a pole
+       shift of 5.5 %.
+     - M4's drain at X left beta far from 1.
+     - M16 stays. Its margin stays below the 25 mV aimed at (see the
+       saturation row in ``signoff/pending``).
+   * - M3/M4 at 20u/22u, M9/M10 at 1u/10u, M13/M14 at 1u/8u and a weaker MN2
+       (one attempt on the headroom) gave a pole of 18.7 kHz and a shift of
+       7.8 %.
+     - Not analysed further in the time given. The sizes were restored.
+     - The saturation row is listed as unmet, with its best figure.
+   * - On the extracted core the pole shift reached 11.6 % at tt and 24.7 %
+       at fast, and the Y-X crossover fell from 430 to 42 kHz at fast.
+     - The kit's PSP model gives a single 48 um PMOS finger a threshold
+       120 mV above that of a 12 um finger (0.464 against 0.345 V at tt), so
+       the schematic's one-finger M1 and M2 were not what the layout draws
+       in 12 um units. The Y-X tail sat 92 mV lower on the extracted core.
+     - Every split device carries its finger count in the schematic (M1 and
+       M2 ng = 4), MN2 is 0.5u/40u so that vgp lifts the tail back, and MT1
+       is 4u/4u. The extracted pole shift is 2.97 % at fast.
+
 2. Benches and tools
 ====================
 
@@ -152,6 +195,14 @@ changed a limit.
    * - The vcii_dc bench under-reported the follower's forward bias.
      - Two terms were set as one quoted word, so one was never compared.
      - Plain comparisons, and each term printed.
+   * - The sampler and headroom benches read stale vectors after a new
+       ``op`` or ``tran``.
+     - Vectors made in one plot are not seen from the next.
+     - Values are carried in ``set`` variables or kept in the const plot.
+   * - Two ``signoff sim`` runs of one bench at different corners emptied
+       each other's folder.
+     - Each bench has one run folder.
+     - A bench is simulated at all corners in one call.
    * - wrdata wrote one row for a vector named ``c``.
      - ``c`` is ngspice's speed-of-light constant.
      - The probe vectors are named ``va vb vc vd``.

@@ -11,7 +11,7 @@ source [file join [file dirname [info script]] units.tcl]
 #                name  type  w     l     units  d    g    s    b
 
 # Y-X current buffer
-core::device     MT1   pmos  3     4     1      t1   vpb  vdd  vdd
+core::device     MT1   pmos  4     4     1      t1   vpb  vdd  vdd
 core::device     M1    pmos  48    4     4      n1   vgp  t1   ys
 core::device     M2    pmos  48    4     4      o1   vgp  t1   vcm
 core::device     M9    nmos  0.5   20    2      n1   n1   vss  vss

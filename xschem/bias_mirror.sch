@@ -55,5 +55,5 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 420 -100 0 1 {name=MP0 l=4u w=1u ng=1 m=1 model=s
 T {1u/4u  vpb diode, PMOS unit} 180 -125 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -100 0 0 {name=MP1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {1u/4u  100 nA gate-bias branch} 770 -125 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 100 0 0 {name=MN2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1u/4u  vgp a Vgs up, tail near vcm} 770 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 100 0 0 {name=MN2 l=40u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5u/40u  weak diode lifts vgp} 770 75 0 0 0.2 0.2 {}

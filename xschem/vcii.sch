@@ -92,39 +92,39 @@ N 1100 -160 1160 -160 {lab=x}
 N 1100 -20 1100 60 {lab=d4}
 N 1100 60 1100 130 {lab=d4}
 N 1100 190 1100 260 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -320 0 0 {name=MT1 l=4u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -320 0 0 {name=MT1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 180 -320 180 -350 {lab=vdd}
-T {3u/4u  300 nA tail, three vpb units} 250 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -160 0 1 {name=M1 l=4u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {48u/4u  bulk-driven sense input} -150 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -160 0 0 {name=M2 l=4u w=48u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {48u/4u  bulk-driven input at vcm} 300 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 1 {name=M9 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4u/4u  400 nA tail, four vpb units} 250 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -160 0 1 {name=M1 l=4u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {48u/4u  sense input, 12u fingers} -150 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -160 0 0 {name=M2 l=4u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {48u/4u  input at vcm, 12u fingers} 300 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 1 {name=M9 l=20u w=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 80 60 80 90 {lab=vss}
 T {0.5u/20u  mirror diode, long for low gds} -150 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 60 0 0 {name=M10 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 60 0 0 {name=M10 l=20u w=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 280 60 280 90 {lab=vss}
 T {0.5u/20u  mirror output} 370 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -320 0 0 {name=M11 l=8u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -320 0 0 {name=M11 l=8u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 560 -320 0 0 {name=l10 sig_type=std_logic lab=vpb}
 N 600 -320 600 -350 {lab=vdd}
 T {5u/8u  250 nA load of M8, long to match} 680 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -50 0 0 {name=M8 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -50 0 0 {name=M8 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 600 -50 660 -50 {lab=vss}
 C {lab_pin.sym} 660 -50 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {4u/2u  Y driver, small gate, fast o1} 680 -85 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 160 0 1 {name=M3 l=40u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 160 0 1 {name=M3 l=40u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 600 160 600 190 {lab=vss}
 T {10u/40u  X mirror diode, large for dI} 700 115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -320 0 0 {name=M12 l=8u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -320 0 0 {name=M12 l=8u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 -320 0 0 {name=l12 sig_type=std_logic lab=vpb}
 N 1100 -320 1100 -350 {lab=vdd}
 T {5u/8u  250 nA load of M16, error reaches Y} 1180 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -50 0 0 {name=M16 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -50 0 0 {name=M16 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1100 -50 1160 -50 {lab=vss}
 C {lab_pin.sym} 1160 -50 0 1 {name=l13 sig_type=std_logic lab=vss}
 T {4u/2u  copy of M8, M4 drain as M3} 1180 -85 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 160 0 0 {name=M4 l=40u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 160 0 0 {name=M4 l=40u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1100 160 1100 190 {lab=vss}
 T {10u/40u  copy of M3, X current} 1190 135 0 0 0.2 0.2 {}
 N 1680 -400 1680 -350 {lab=vdd}
@@ -158,24 +158,24 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -320 0 0 {name=MT2 l=4u w=0.5u ng=1 m=1 mode
 C {lab_pin.sym} 1640 -320 0 0 {name=l14 sig_type=std_logic lab=vpb}
 N 1680 -320 1680 -350 {lab=vdd}
 T {0.5u/4u  50 nA tail, low bulk gm} 1750 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -160 0 1 {name=M5 l=8u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -160 0 1 {name=M5 l=8u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {1.5u/8u  bulk-driven feedback input} 1350 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -160 0 0 {name=M6 l=8u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -160 0 0 {name=M6 l=8u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1780 -160 1840 -160 {lab=x}
 C {lab_pin.sym} 1840 -160 0 1 {name=l15 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1680 -120 3 0 {name=l16 sig_type=std_logic lab=vss}
 T {1.5u/8u  bulk-driven input from X} 1800 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 1 {name=M13 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 1 {name=M13 l=4u w=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1580 60 1580 90 {lab=vss}
 T {0.5u/4u  mirror diode} 1400 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 0 0 {name=M14 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 0 0 {name=M14 l=4u w=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1780 60 1780 90 {lab=vss}
 T {0.5u/4u  mirror output} 1870 35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -320 0 0 {name=M15 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -320 0 0 {name=M15 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 -320 0 0 {name=l17 sig_type=std_logic lab=vpb}
 N 2100 -320 2100 -350 {lab=vdd}
 T {8u/4u  800 nA pull-up of Z} 2170 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 60 0 0 {name=M7 l=6u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 60 0 0 {name=M7 l=6u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2100 60 2100 90 {lab=vss}
 T {16u/6u  Z pull-down, area sets o2 pole} 2190 35 0 0 0.2 0.2 {}
 N 2460 -400 2460 -350 {lab=vdd}
@@ -200,7 +200,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2480 -160 0 1 {name=MR l=4u w=0.5u ng=1 m=1 model
 N 2460 -160 2400 -160 {lab=vss}
 C {lab_pin.sym} 2400 -160 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {0.5u/4u  replica, vg a Vgs above Z} 2200 -215 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2740 -160 0 0 {name=MF l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2740 -160 0 0 {name=MF l=4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2760 -160 2820 -160 {lab=vss}
 C {lab_pin.sym} 2820 -160 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {10u/4u  0.5 uA follower, boosts a falling Z} 2850 -195 0 0 0.2 0.2 {}
