@@ -17,7 +17,7 @@ core::device     M2    pmos  48    4     4      o1   vgp  t1   vcm
 core::device     M9    nmos  0.5   20    2      n1   n1   vss  vss
 core::device     M10   nmos  0.5   20    2      o1   n1   vss  vss
 core::device     M8    nmos  4     2     2      y    o1   d3   vss
-core::device     M16   nmos  4     2     2      x    o1   d4   vss
+core::device     M16   nmos  2     4     2      x    o1   d4   vss
 core::device     M3    nmos  10    40    2      d3   d3   vss  vss
 core::device     M4    nmos  10    40    2      d4   d3   vss  vss
 core::device     M11   pmos  5     8     2      y    vpb  vdd  vdd

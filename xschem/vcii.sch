@@ -120,10 +120,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -320 0 0 {name=M12 l=8u w=5u ng=2 m=1 model=
 C {lab_pin.sym} 1060 -320 0 0 {name=l12 sig_type=std_logic lab=vpb}
 N 1100 -320 1100 -350 {lab=vdd}
 T {5u/8u  250 nA load of M16, error reaches Y} 1180 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -50 0 0 {name=M16 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -50 0 0 {name=M16 l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1100 -50 1160 -50 {lab=vss}
 C {lab_pin.sym} 1160 -50 0 1 {name=l13 sig_type=std_logic lab=vss}
-T {4u/2u  copy of M8, M4 drain as M3} 1180 -85 0 0 0.2 0.2 {}
+T {2u/4u  weaker than M8, room for itself} 1180 -85 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 160 0 0 {name=M4 l=40u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1100 160 1100 190 {lab=vss}
 T {10u/40u  copy of M3, X current} 1190 135 0 0 0.2 0.2 {}
