@@ -69,6 +69,7 @@ xdut vdd vss ibias vcm vcmp snsr_pin rref_pin vout clk cmp_en cmp
 set noaskquit
 save vout exc vcm done sat trim4 trim3 trim2 trim1 trim0 cmp cmp_en
 + v(xdut.xcore.xvcii.t1) v(xdut.xcore.xvcii.t2) v(xdut.y) v(xdut.xcore.x)
++ v(xdut.xcore.gclk)
 tran 0.5u 2.9m
 wrdata trim_wave.txt v(vout) v(done) v(cmp_en) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
@@ -94,6 +95,16 @@ let done_ms = t_done*1e3
 echo "code = $&code"
 echo "sat = $&saturated"
 echo "done_ms = $&done_ms"
+
+* comparator firings, falling edges of the gated clock
+let gate_high = "xdut.xcore.gclk" gt half_level
+let last = length(gate_high) - 1
+let gate_falls = gate_high[0,last-1]*(1 - gate_high[1,last])
+let after_done = time[1,last] gt t_done
+let firings = floor(mean(gate_falls*(1 - after_done))*last + 0.5)
+let firings_after_done = floor(mean(gate_falls*after_done)*last + 0.5)
+echo "firings = $&firings"
+echo "firings_after_done = $&firings_after_done"
 
 * output at each sensor value, last 50 us of each 250 us step
 let from_800k  = t_done + 200u

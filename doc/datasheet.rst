@@ -70,7 +70,8 @@ The channel subcircuit ``channel`` in ``spice/channel.spice`` has these pins.
      - Z, drives the 2 pF ADC sampling capacitor
    * - clk, cmp_en
      - input
-     - 10 kHz trim clock and comparator clock enable (kit AND gate inside)
+     - 10 kHz trim clock and comparator clock enable (kit NAND2B gate
+       inside)
    * - cmp
      - output
      - comparator decision, high when vout is above vcmp
@@ -105,7 +106,8 @@ the device. The table gives the main sizes.
        bit k of 2^k units, half step of two units in parallel; gates 20u and
        80u
    * - comparator
-     - PMOS-input StrongARM (pair 96u/1u) with a NOR set-reset latch
+     - PMOS-input StrongARM (pair 192u/1u, regenerative pairs 16u/2u and
+       16u/4u, reset devices 2u/2u) with a NOR set-reset latch
    * - cap_x
      - 16 cap_cmim units of 28.82 um square, sized for 20 pF at tt
 
@@ -130,12 +132,10 @@ the first rising edge after reset release.
      - reference selected, code 0, half shorted, Z settles
    * - 2 + 3k
      - trial bit 4 - k set on the rising edge
-   * - 3 + 3k
-     - cmp_en set on the falling edge
    * - 4 + 3k
-     - comparator fired on the falling edge, cmp_en cleared
+     - cmp_en set on the rising edge, comparator fired on the falling edge
    * - 5 + 3k
-     - cmp sampled, bit kept when cmp = 1, next trial set
+     - cmp sampled, bit kept when cmp = 1, next trial set, cmp_en cleared
    * - 17
      - half inserted, done and sat set, sensor selected
 
@@ -157,6 +157,33 @@ excitation, code 0 and the reference selected (``offset_before_trim_mv``,
 13.0 mV (fast) in magnitude over the 10 mismatch samples. The gain error after
 trim is given in the README's table of results.
 
+The comparator's own input offset is found in the comparator bench by a
+binary search over the input difference, one firing per step, from either
+decision held in the latch. The table gives it over the 10 mismatch samples
+(``signoff sim signoff/channel.toml comparator``, schematic). The row
+``comparator_offset`` holds the larger of mean plus and minus 3 sigma to the
+2 mV of the gain-error budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - 3 sigma
+     - Mean plus 3 sigma
+   * - tt
+     - 0.20 mV
+     - 1.15 mV
+     - 1.35 mV
+   * - slow
+     - 0.17 mV
+     - 0.98 mV
+     - 1.15 mV
+   * - fast
+     - 0.25 mV
+     - 1.38 mV
+     - 1.63 mV
+
 No layout is drawn yet, so no area is reported. cap_x alone is 13,290 um2 of
 cap_cmim, and the two comparator input capacitors add 3,730 um2.
 
@@ -177,7 +204,7 @@ listed in the table.
      - supply ramp, zero-excitation offset, trim search through d_cosim, then
        R1 = 800k, 1.6M and 3.2M stepped on done
      - gain_error_pct, deviation_mv (twice), forward_bias_mv, code, sat,
-       offset_before_trim_mv
+       offset_before_trim_mv, firings, firings_after_done
    * - pole
      - DC trim search in the control block, AC at 800k and 3.2M
      - pole_khz, pole_shift_pct
@@ -195,8 +222,9 @@ listed in the table.
      - DC trim search, 1 kHz tone, THD from the last whole periods
      - thd_db
    * - comparator
-     - fires at +1 mV and -1 mV, reads cmp half a period later
-     - cmp_pos, cmp_neg, idle current
+     - fires at +1 mV and -1 mV and reads cmp half a period later, then
+       finds the input offset by binary search from either latch state
+     - cmp_pos, cmp_neg, offset_mv, hysteresis_mv, idle_na
    * - trim_sweep
      - trim array alone, all 32 codes (``make trim-sweep``)
      - r_code0_kohm, lsb_kohm, worst_step_lsb, monotonic, gate_kohm
@@ -204,7 +232,26 @@ listed in the table.
 The noise bench gives the estimate of a continuous-time circuit from
 ``.noise``. Transient runs carry no device noise.
 
-The comparator rests in its evaluate state when the enable stops the clock,
-because the kit AND gate holds the gated clock low. It then draws 17 nA at tt
-and 232 nA at fast (comparator bench), against 0.65 nA and 25 nA in reset.
-The power row at tt includes this current.
+The kit NAND2B gate forms gclk = clk OR NOT cmp_en, so the gated clock is
+held high and the comparator rests in reset while the enable is low. The
+enable changes only on the rising edge of clk, while the clock is high, which
+keeps runt evaluate pulses out of the gated clock. The trim bench counts the
+falling edges of the gated clock in the transistor transient: five during the
+search and none after done at every corner. The idle comparator draws the
+currents in the table (comparator bench, schematic, nominal devices).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Idle, clock held high (reset)
+     - Clock held low (evaluate), for comparison
+   * - tt
+     - 0.69 nA
+     - 48.8 nA
+   * - slow
+     - 0.10 nA
+     - 5.0 nA
+   * - fast
+     - 28.1 nA
+     - 539 nA

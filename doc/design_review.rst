@@ -125,3 +125,32 @@ that covers it.
        3.2 MOhm. The loop bench runs both loops at both values, and every
        value is judged.
      - Rows ``phase_margin_xz`` and ``phase_margin_yx`` (loop bench).
+
+3. Review of the revised plan
+=============================
+
+The plan was revised after the first channel ran and was read again by a
+reviewer who had no part in it. The table gives each finding, its fix and the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - With the idle comparator held in reset, an enable that falls while
+       clk is low passes a runt evaluate pulse of a gate delay, which can
+       flip the latch as done rises.
+     - moderate
+     - The enable changes on the rising edge of clk, while the clock is
+       high, and a kit NAND2B gate forms gclk = clk OR NOT cmp_en.
+     - Rows ``comparator_firings`` and ``comparator_firings_after_done``.
+       The trim bench counts the falling edges of the gated clock in the
+       transistor transient (5 during the search, none after done). The
+       logic bench, which is to check the enable's phase, is not built yet
+       and is listed in ``signoff/pending``.

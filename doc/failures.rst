@@ -76,6 +76,24 @@ table gives the symptom, the cause and the fix.
        crossover with the pole.
      - 750 kOhm of rhigh from Z to vcm lifts the Z pole, and M7 is 20u/12.5u.
        Worst figures are 56.2 degrees at slow and 2.21 % at tt.
+   * - The idle comparator drew 17 nA at tt and 232 nA at fast, against
+       0.66 nA and 25 nA in reset.
+     - The kit AND gate held the gated clock low while cmp_en was low, so
+       the stopped comparator sat in evaluate.
+     - A kit NAND2B gate forms gclk = clk OR NOT cmp_en, and the logic
+       changes cmp_en on the rising edge, while clk is high, so no runt
+       evaluate pulse reaches the comparator. The trim bench counts five
+       firings and none after done at every corner.
+   * - Comparator offset over 10 mismatch samples of 2.03 mV at tt and
+       2.63 mV at fast (3 sigma about the mean), against the 2 mV budget.
+     - Stepping the threshold of each device by 1 mV at fast showed the
+       0.25 um2 reset devices at the pair drains (7.8 mV sigma, leaking at
+       85 C) reaching the input at 0.34 mV sigma each, the regenerative
+       pairs at 0.18 and 0.16 mV, and the input pair at 0.22 mV plus
+       0.17 mV from the kit's 2 nm length spread.
+     - Reset devices 2u/2u, regenerative pairs 16u/2u and 16u/4u, input
+       pair 192u/1u. The offset is now 1.35, 1.15 and 1.63 mV at tt, slow
+       and fast, and the trim search still ends at code 11 at tt.
    * - Deviation 13.26 mV at fast sample 8.
      - The mismatch of the 10 um2 loads M11 and M12, and the gds of M12 as X
        moves with R1, reach Y through Rf.
@@ -152,6 +170,14 @@ changed a limit.
    * - The vcii_dc bench under-reported the follower's forward bias.
      - Two terms were set as one quoted word, so one was never compared.
      - Plain comparisons, and each term printed.
+   * - The first offset search read -1.06 mV at tt with nominal devices.
+     - The operating point left the comparator's set-reset latch
+       metastable (q = qb = 0.59 V), and a firing from there loads the
+       StrongARM outputs unequally.
+     - The latch starts each firing from a decision (``.ic``), the search
+       runs from both, and the midpoint is the offset. The nominal offset
+       is 0 and the threshold moves by 0.01 to 0.1 mV with the held
+       decision.
    * - wrdata wrote one row for a vector named ``c``.
      - ``c`` is ngspice's speed-of-light constant.
      - The probe vectors are named ``va vb vc vd``.

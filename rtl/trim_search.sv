@@ -91,10 +91,11 @@ module trim_search (
   end
 
   // Comparator clock enable
-  // The channel gates clk with cmp_en, so the enable is switched on the
-  // falling edge. It is high for one clock pulse per bit, and the falling
-  // edge that ends that pulse fires the comparator.
-  always_ff @(negedge clk or negedge rst_n) begin
+  // The channel holds the comparator clock high (reset) while cmp_en is low,
+  // so cmp_en must change only while clk is high, on the rising edge. An edge
+  // in the low phase would pass a runt evaluate pulse. It is high for the one
+  // period whose falling edge fires the comparator.
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) cmp_en <= 1'b0;
     else        cmp_en <= fire_next;
   end

@@ -27,7 +27,8 @@ xih   hb  h       vdd vss sg13g2_inv_1
 xis   sb  s       vdd vss sg13g2_inv_1
 
 * comparator clock gate
-xgate gclk clk cmp_en vdd vss sg13g2_and2_1
+* gclk = clk | ~cmp_en, so the stopped comparator rests in reset.
+xgate gclk clk cmp_en vdd vss sg13g2_nand2b_1
 
 * analog path
 xbias  vdd vss ibias vpb vgp bias_mirror

@@ -18,63 +18,63 @@ C {lab_pin.sym} -20 -150 0 0 {name=l2 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 -180 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -150 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {Weak and long: keeps the pair in weak inversion, low leakage in reset} 90 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MINP l=1u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MINP l=1u w=192u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l5 sig_type=std_logic lab=xa}
 C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {96 um2 each: 0.32 mV sigma of the pair, wide for high gm/Id} 90 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MINN l=1u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {192 um2: 0.22 mV threshold sigma of the pair, wide for high gm/Id} 90 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MINN l=1u w=192u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 -30 0 0 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {Matches MINP} 490 -20 0 0 0.2 0.2 {}
 T {Regenerative pair} -100 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MCPA l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MCPA l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l13 sig_type=std_logic lab=outa}
 C {lab_pin.sym} -20 200 0 0 {name=l14 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 20 170 0 0 {name=l15 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 20 200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {8 um2 and 16 um2: latch offset divided by the pair gain} 90 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MCPB l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {32 um2: up to a third of its 0.39 mV sigma reaches the input} 90 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MCPB l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 230 0 0 {name=l17 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 380 200 0 0 {name=l18 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 420 170 0 0 {name=l19 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 420 200 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {Matches MCPA} 490 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=MCNA l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=MCNA l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 320 0 0 {name=l21 sig_type=std_logic lab=outa}
 C {lab_pin.sym} -20 350 0 0 {name=l22 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 20 380 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 350 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {Cut to 4 um2, the offset sigma grew by a quarter} 90 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 350 0 0 {name=MCNB l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {64 um2: up to a quarter of its 0.49 mV sigma reaches the input} 90 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 350 0 0 {name=MCNB l=4u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 320 0 0 {name=l25 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 380 350 0 0 {name=l26 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 420 380 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 350 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {Matches MCNA} 490 330 0 0 0.2 0.2 {}
 T {Reset to ground} 800 -230 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MRSTXA l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -150 0 0 {name=MRSTXA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -180 0 0 {name=l29 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 880 -150 0 0 {name=l30 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 920 -120 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 -150 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {Long for low leakage while held} 990 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -150 0 0 {name=MRSTXB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 um2: its leakage mismatch at 85 C reaches the input} 990 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -150 0 0 {name=MRSTXB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -180 0 0 {name=l33 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1080 -150 0 0 {name=l34 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1120 -120 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 -150 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {Matches MRSTXA} 1190 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 0 {name=MRSTOUTA l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -150 0 0 {name=MRSTOUTA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -180 0 0 {name=l37 sig_type=std_logic lab=outa}
 C {lab_pin.sym} 1280 -150 0 0 {name=l38 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1320 -120 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 -150 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {Matches MRSTXA} 1390 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=MRSTOUTB l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -150 0 0 {name=MRSTOUTB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -180 0 0 {name=l41 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1480 -150 0 0 {name=l42 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 1520 -120 0 0 {name=l43 sig_type=std_logic lab=vss}

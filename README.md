@@ -11,7 +11,7 @@ The whole channel is at transistor level. Leaf cells are xschem schematics (`xsc
               ibias --[bias_mirror]--------+  z ----+----------+---- vout (2 pF ADC)
                                                     +-RC-[comparator]-RC- vcmp
                                                            |
-                                   clk, cmp_en -[and2]-----+   cmp --> trim_search.sv
+                                 clk, cmp_en -[nand2b]-----+   cmp --> trim_search.sv
                                                                       (d_cosim, Verilator)
 ```
 
@@ -25,16 +25,18 @@ The figures below are the worst over the corners tt (1.2 V, 27 C), slow (ss, 1.0
 | Gain error after trim, every corner | within ±4 % | -1.62 % | slow | met |
 | Gain error after trim, mismatch | within ±4 % | +2.15 % | slow sample 3 | met |
 | Deviation at 1.6 and 3.2 MOhm, mismatch | at most 12 mV | 10.9 mV | fast sample 8 | met |
-| Bulk junction forward bias over the trim run | at most 300 mV | 261 mV | slow | met |
+| Bulk junction forward bias over the trim run | at most 300 mV | 260 mV | slow | met |
 | Pole after trim | 7 to 14 kHz | 9.13 to 11.8 kHz | slow, fast | met |
-| Pole shift, 800 kOhm to 3.2 MOhm | at most 3 % | 2.21 % | tt | met |
-| Phase margin, X-Z loop with 2 pF | at least 50 deg | 56.2 deg | slow | met |
+| Pole shift, 800 kOhm to 3.2 MOhm | at most 3 % | 2.39 % | tt | met |
+| Phase margin, X-Z loop with 2 pF | at least 50 deg | 55.7 deg | slow | met |
 | Phase margin, Y-X loop with 10 pF pin | at least 50 deg | 61.0 deg | tt | met |
 | Output noise, 10 Hz to 10 kHz | at most 250 uVrms | 174 uVrms | fast | met |
 | Power at 1.2 V, tt, 27 C, trim idle | at most 4 uW | 3.15 uW | tt | met |
 | THD, 200 mVpp at 1 kHz on 150 mV (stretch) | at most -46 dB | -55.1 dB | fast | met |
-| Pole shift (stretch) | at most 1 % | 2.21 % | tt | missed |
+| Pole shift (stretch) | at most 1 % | 2.39 % | tt | missed |
 | Comparator at +1 mV and -1 mV (project rows) | 1 and 0 | 1 and 0 | every corner | met |
+| Comparator offset, 3 sigma about the mean (project row) | at most 2 mV | 1.63 mV | fast | met |
+| Comparator firings during the search and after done (project rows) | 5 and 0 | 5 and 0 | every corner | met |
 | Model pole against transistors | at most 5 % | | | not built, pending |
 | Logic bench, reset test, flow slack and routing | | | | not built, pending |
 
