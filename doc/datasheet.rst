@@ -31,8 +31,13 @@ at a bias. In the Y-X buffer the first stage drives a small NMOS (M8) that
 sinks the Y current into a diode M3. M4 mirrors M3 under a cascode M16, a copy
 of M8, to give the high-impedance X terminal. The loop's own gate node is M8's,
 so it stays small while M3 and M4 are large for matching. The follower's
-output device M7 drives Z, and the follower takes its margin from the dominant
-pole at M7's gate, with the second pole at Z lifted by a resistive load.
+output device M7 pulls Z down against the current source M15, and the
+follower takes its margin from the dominant pole at M7's gate. A follower MF
+from vdd to Z, whose gate is held on a 2 pF MIM capacitor one replica Vgs
+(MR) above Z, is the Z boost: when the ADC's sampling capacitor pulls Z down,
+MF's current grows exponentially until Z is back, without waiting for the
+first stage. Above the corner of its gate, MF's conductance also lifts the
+second pole at Z.
 
 A 5-bit successive-approximation search trims Rf against the external
 800 kOhm reference. The mux puts the reference on Y, and the comparator tests
@@ -70,7 +75,8 @@ The channel subcircuit ``channel`` in ``spice/channel.spice`` has these pins.
      - Z, drives the 2 pF ADC sampling capacitor
    * - clk, cmp_en
      - input
-     - 10 kHz trim clock and comparator clock enable (kit AND gate inside)
+     - 10 kHz trim clock and comparator clock enable (kit NAND2B gate
+       inside)
    * - cmp
      - output
      - comparator decision, high when vout is above vcmp
@@ -105,7 +111,8 @@ the device. The table gives the main sizes.
        bit k of 2^k units, half step of two units in parallel; gates 20u and
        80u
    * - comparator
-     - PMOS-input StrongARM (pair 96u/1u) with a NOR set-reset latch
+     - PMOS-input StrongARM (pair 192u/1u, regenerative pairs 16u/2u and
+       16u/4u, reset devices 2u/2u) with a NOR set-reset latch
    * - cap_x
      - 16 cap_cmim units of 28.82 um square, sized for 20 pF at tt
 
@@ -130,12 +137,10 @@ the first rising edge after reset release.
      - reference selected, code 0, half shorted, Z settles
    * - 2 + 3k
      - trial bit 4 - k set on the rising edge
-   * - 3 + 3k
-     - cmp_en set on the falling edge
    * - 4 + 3k
-     - comparator fired on the falling edge, cmp_en cleared
+     - cmp_en set on the rising edge, comparator fired on the falling edge
    * - 5 + 3k
-     - cmp sampled, bit kept when cmp = 1, next trial set
+     - cmp sampled, bit kept when cmp = 1, next trial set, cmp_en cleared
    * - 17
      - half inserted, done and sat set, sensor selected
 
@@ -210,6 +215,33 @@ table.
      - 41.8
      - 22.5
 
+The comparator's own input offset is found in the comparator bench by a
+binary search over the input difference, one firing per step, from either
+decision held in the latch. The table gives it over the 10 mismatch samples
+(``signoff sim signoff/channel.toml comparator``, schematic). The row
+``comparator_offset`` holds the larger of mean plus and minus 3 sigma to the
+2 mV of the gain-error budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - 3 sigma
+     - Mean plus 3 sigma
+   * - tt
+     - 0.20 mV
+     - 1.15 mV
+     - 1.35 mV
+   * - slow
+     - 0.17 mV
+     - 0.98 mV
+     - 1.15 mV
+   * - fast
+     - 0.25 mV
+     - 1.38 mV
+     - 1.63 mV
+
 6. Verification
 ===============
 
@@ -227,7 +259,7 @@ listed in the table.
      - supply ramp, zero-excitation offset, trim search through d_cosim, then
        R1 = 800k, 1.6M and 3.2M stepped on done
      - gain_error_pct, deviation_mv (twice), forward_bias_mv, code, sat,
-       offset_before_trim_mv
+       offset_before_trim_mv, firings, firings_after_done
    * - pole
      - DC trim search in the control block, AC at 800k and 3.2M
      - pole_khz, pole_shift_pct
@@ -245,8 +277,9 @@ listed in the table.
      - DC trim search, 1 kHz tone, THD from the last whole periods
      - thd_db
    * - comparator
-     - fires at +1 mV and -1 mV, reads cmp half a period later
-     - cmp_pos, cmp_neg, idle current
+     - fires at +1 mV and -1 mV and reads cmp half a period later, then
+       finds the input offset by binary search from either latch state
+     - cmp_pos, cmp_neg, offset_mv, hysteresis_mv, idle_na
    * - trim_sweep
      - trim array alone, all 32 codes (``make trim-sweep``)
      - r_code0_kohm, lsb_kohm, worst_step_lsb, monotonic, gate_kohm
@@ -254,7 +287,26 @@ listed in the table.
 The noise bench gives the estimate of a continuous-time circuit from
 ``.noise``. Transient runs carry no device noise.
 
-The comparator rests in its evaluate state when the enable stops the clock,
-because the kit AND gate holds the gated clock low. It then draws 17 nA at tt
-and 232 nA at fast (comparator bench), against 0.65 nA and 25 nA in reset.
-The power row at tt includes this current.
+The kit NAND2B gate forms gclk = clk OR NOT cmp_en, so the gated clock is
+held high and the comparator rests in reset while the enable is low. The
+enable changes only on the rising edge of clk, while the clock is high, which
+keeps runt evaluate pulses out of the gated clock. The trim bench counts the
+falling edges of the gated clock in the transistor transient: five during the
+search and none after done at every corner. The idle comparator draws the
+currents in the table (comparator bench, schematic, nominal devices).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Idle, clock held high (reset)
+     - Clock held low (evaluate), for comparison
+   * - tt
+     - 0.69 nA
+     - 48.8 nA
+   * - slow
+     - 0.10 nA
+     - 5.0 nA
+   * - fast
+     - 28.1 nA
+     - 539 nA

@@ -127,13 +127,7 @@ that covers it.
      - Rows ``phase_margin_xz`` and ``phase_margin_yx`` (loop bench).
 
 3. Review of the landed channel and the revised plan
-====================================================
-
-Simulating the landed channel found the first seven cases below, and a review
-of the revised plan found the other ten. Each was checked with the shortest
-bench that shows it. The table gives the failing case, its severity, the fix
-and the test or run that covers it.
-
+=============================================
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -215,10 +209,16 @@ and the test or run that covers it.
        ``signoff/pending``.
      - Row ``model_pole`` (pending).
    * - 22
-     - The comparator enable changed in the wrong clock phase.
+     - With the idle comparator held in reset, an enable that falls while
+       clk is low passes a runt evaluate pulse, which can flip the latch as
+       done rises.
      - moderate
-     - The enable is registered on the rising edge.
-     - Trim bench firing rows.
+     - The enable changes on the rising edge of clk, and a kit NAND2B gate
+       forms gclk = clk OR NOT cmp_en.
+     - Rows ``comparator_firings`` (5 during the search) and
+       ``comparator_firings_after_done`` (none) from the transistor
+       transient. The logic bench is not built yet and is listed in
+       ``signoff/pending``.
    * - 23
      - Benches depended on more search state than the code.
      - moderate
