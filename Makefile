@@ -78,6 +78,8 @@ wells: all
 results:
 	python3 scripts/results_table.py signoff/channel.toml $(BUILD)/signoff/channel/spec/values.csv \
 	  --markdown README.md --rst doc/datasheet.rst --source "signoff run signoff/channel.toml"
+	python3 scripts/results_table.py signoff/core.toml $(BUILD)/signoff/core/spec/values.csv \
+	  --markdown README.md --rst doc/datasheet.rst --source "signoff run signoff/core.toml"
 
 # Datasheet plot of one trim run at typical
 plots: all

@@ -160,7 +160,7 @@ excitation, code 0 and the reference selected (``offset_before_trim_mv``,
 ``signoff run signoff/channel.toml``, schematic). It is 1.3 mV at tt,
 4.0 mV at slow and -5.3 mV at fast, and up to 15.3 mV (tt), 21.2 mV (slow) and
 13.0 mV (fast) in magnitude over the 10 mismatch samples. The gain error after
-trim is given in the README's table of results.
+trim is given in section 7.
 
 The drawn core cells have the areas below, as ``signoff run
 signoff/core.toml`` reports them (``CELL.area_um2``). The 36 um square
@@ -280,6 +280,16 @@ listed in the table.
      - fires at +1 mV and -1 mV and reads cmp half a period later, then
        finds the input offset by binary search from either latch state
      - cmp_pos, cmp_neg, offset_mv, hysteresis_mv, idle_na
+   * - sampler
+     - DC trim search, 20 kS/s 2 pF sampler on Z with kit switches, reset to
+       vss or holding the last sample, at 800k and 3.2M
+     - sampler_reset_error_mv, sampler_hold_error_mv, the dip of Z and the
+       X-Z pair's forward bias during track
+   * - headroom
+     - command bench (``sourwood.headroom``): DC trim search, operating
+       points at 800k, 3.2M and 490k (Z near 0.11 V), devices found by their
+       nets in the simulated netlist
+     - saturation_margin_mv, x_stack_m4_mv, x_stack_m16_mv, r_x_mohm
    * - trim_sweep
      - trim array alone, all 32 codes (``make trim-sweep``)
      - r_code0_kohm, lsb_kohm, worst_step_lsb, monotonic, gate_kohm
@@ -310,3 +320,18 @@ currents in the table (comparator bench, schematic, nominal devices).
    * - fast
      - 28.1 nA
      - 539 nA
+
+7. Electrical characteristics
+=============================
+
+The channel's rows are judged with the drawn core (vcii and bias_mirror)
+extracted from its layout and the other leaf cells as schematics. The table
+is generated from the last whole run, named below it.
+
+.. results channel: begin
+.. results channel: end
+
+The drawn core alone is judged by its own configuration.
+
+.. results core: begin
+.. results core: end

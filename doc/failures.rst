@@ -130,8 +130,21 @@ table gives the symptom, the cause and the fix.
    * - M3/M4 at 20u/22u, M9/M10 at 1u/10u, M13/M14 at 1u/8u and a weaker MN2
        (one attempt on the headroom) gave a pole of 18.7 kHz and a shift of
        7.8 %.
-     - Not analysed further in the time given. The sizes were restored.
+     - Not analysed further. The sizes were restored.
      - The saturation row is listed as unmet, with its best figure.
+   * - Third attempt on the headroom, on the extracted core: M16 at 2u/4u,
+       MN2 at 0.5u/40u and MT1 at 4u/4u. The cascode M16 reached +2.9 mV at
+       tt and +25.8 mV at fast at 800 kOhm, and the Y-X pair kept its
+       margin, but the saturation row stayed at -30.1 mV at fast.
+     - At Z near 0.11 V, M7's drain is Z itself, below vdsat + 50 mV
+       (136 to 190 mV). At fast, the X-Z pair with its gates at vss sets
+       t2 near 0.29 V, while M6 and M14 together need about 0.38 V, and the
+       0.3 V forward-bias limit at Z = 0.11 V caps t2 at 0.41 V. A PMOS
+       diode from vcm as the pair's gate bias gave 0.15, 0.23 and 0.32 V at
+       slow, tt and fast, about 0.2 V too high for that window.
+     - The row stays in ``signoff/pending`` with its best figure. A gate
+       bias that tracks process within the 0.38 to 0.41 V window is the
+       open design step.
    * - On the extracted core the pole shift reached 11.6 % at tt and 24.7 %
        at fast, and the Y-X crossover fell from 430 to 42 kHz at fast.
      - The kit's PSP model gives a single 48 um PMOS finger a threshold

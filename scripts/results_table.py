@@ -35,6 +35,15 @@ def read_rows(config):
     return rows
 
 
+def drawn_cells(config):
+    """Cells that the configuration simulates from their layout."""
+    with open(config, "rb") as file:
+        data = tomllib.load(file)
+    if data.get("library", {}).get("layout"):
+        return ["every cell"]
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
 def read_values(path):
     """Values by row name, as (value, where, netlist) tuples."""
     values = {}
@@ -101,8 +110,12 @@ def limit_text(spec):
     return f"at most {spec['max']:g} {unit}".strip()
 
 
-def table_rows(rows, values, pending):
-    """(description, limit, worst, where, status) for each row."""
+def table_rows(rows, values, pending, drawn=()):
+    """(description, limit, worst, where, status) for each row.
+
+    signoff calls a run "schematic" as long as one cell is, so a run with
+    some drawn cells names them.
+    """
     lines = []
     for spec in rows:
         name = spec["name"]
@@ -113,6 +126,8 @@ def table_rows(rows, values, pending):
             lines.append((description, limit_text(spec), "", "", status))
             continue
         value, where, netlist = worst(found, spec)
+        if netlist == "schematic" and drawn and drawn != ["every cell"]:
+            netlist = "schematic, extracted " + " and ".join(drawn)
         met = margin(value, spec) >= 0
         if spec.get("stretch"):
             status = "stretch met" if met else "stretch missed"
@@ -175,7 +190,7 @@ def main():
     name = os.path.splitext(os.path.basename(args.config))[0]
     try:
         lines = table_rows(read_rows(args.config), read_values(args.values),
-                           read_pending(args.pending, name))
+                           read_pending(args.pending, name), drawn_cells(args.config))
         source = args.source or args.values
         marker = f"results {name}"
         if args.markdown:

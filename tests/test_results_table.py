@@ -34,7 +34,8 @@ def test_worst_values_and_status():
     assert result.returncode == 0, result.stderr
     table = rows(result.stdout)
     assert table["Gain error"] == ["-4 to 4 %", "-3.5 %", "slow, extracted", "met"]
-    assert table["Output noise"] == ["at most 250 uV", "260 uV", "fast, schematic", "pending"]
+    assert table["Output noise"] == ["at most 250 uV", "260 uV",
+                                     "fast, schematic, extracted vcii", "pending"]
     assert table["Phase margin"] == ["at least 50 deg", "55 deg", "slow, extracted", "met"]
     assert table["Pole shift, stretch"] == ["at most 1 %", "2.2 %", "tt, extracted", "stretch missed"]
     assert table["Model pole error"] == ["at most 5", "", "", "pending"]

@@ -1,6 +1,10 @@
 # config.toml  --  configuration for the results table tests
 include = "tests/cases/results/limits.toml"
 
+[[cell]]
+name   = "vcii"
+layout = "build/layout/vcii.gds"
+
 [[spec]]
 name   = "margin"
 figure = "loop.pm_deg"

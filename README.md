@@ -17,30 +17,19 @@ The whole channel is at transistor level. Leaf cells are xschem schematics (`xsc
 
 ## 1. Results
 
-The figures below are the worst over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and over 10 fixed-seed mismatch samples at each corner where a row has them. Every figure comes from `signoff run signoff/channel.toml` on the schematic (no layout is drawn yet).
+The figures are the worst over the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs), and over 10 fixed-seed mismatch samples at each corner where a row has them. The channel is simulated with the drawn core (vcii and bias_mirror) as extracted from its layout and the other leaf cells as schematics. The tables are written by `make results` from the `values.csv` of the last whole `signoff run` of each configuration, which the Where column names.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Gain error after trim, typical corner | within ±4 % | +0.63 % | tt | met |
-| Gain error after trim, every corner | within ±4 % | -1.62 % | slow | met |
-| Gain error after trim, mismatch | within ±4 % | +2.15 % | slow sample 3 | met |
-| Deviation at 1.6 and 3.2 MOhm, mismatch | at most 12 mV | 10.9 mV | fast sample 8 | met |
-| Bulk junction forward bias over the trim run | at most 300 mV | 260 mV | slow | met |
-| Pole after trim | 7 to 14 kHz | 9.13 to 11.8 kHz | slow, fast | met |
-| Pole shift, 800 kOhm to 3.2 MOhm | at most 3 % | 2.39 % | tt | met |
-| Phase margin, X-Z loop with 2 pF | at least 50 deg | 55.7 deg | slow | met |
-| Phase margin, Y-X loop with 10 pF pin | at least 50 deg | 61.0 deg | tt | met |
-| Output noise, 10 Hz to 10 kHz | at most 250 uVrms | 174 uVrms | fast | met |
-| Power at 1.2 V, tt, 27 C, trim idle | at most 4 uW | 3.15 uW | tt | met |
-| THD, 200 mVpp at 1 kHz on 150 mV (stretch) | at most -46 dB | -55.1 dB | fast | met |
-| Pole shift (stretch) | at most 1 % | 2.39 % | tt | missed |
-| Comparator at +1 mV and -1 mV (project rows) | 1 and 0 | 1 and 0 | every corner | met |
-| Comparator offset, 3 sigma about the mean (project row) | at most 2 mV | 1.63 mV | fast | met |
-| Comparator firings during the search and after done (project rows) | 5 and 0 | 5 and 0 | every corner | met |
-| Model pole against transistors | at most 5 % | | | not built, pending |
-| Logic bench, reset test, flow slack and routing | | | | not built, pending |
+The channel's rows are listed below.
 
-Every unmet row and every part not built yet is listed with its reason in `signoff/pending`, which CI prints. The design failures met so far are in `doc/failures.rst`, and the findings of the plan review with the run that covers each are in `doc/design_review.rst`.
+<!-- results channel: begin -->
+<!-- results channel: end -->
+
+The drawn core alone is judged in `signoff/core.toml`, with DRC and LVS of both cells and the row below.
+
+<!-- results core: begin -->
+<!-- results core: end -->
+
+Every unmet row and every part not built yet is listed with its reason in `signoff/pending`, which CI prints. The design failures met so far are in `doc/failures.rst`, and the findings of the reviews with the run that covers each are in `doc/design_review.rst`. The crossings of the specification's ranges (`make crossings`) and the loop margins with estimated n-well capacitance (`make wells`) are recorded in `doc/results/`.
 
 ## 2. Running it
 
@@ -84,6 +73,8 @@ The table lists where each part lives.
 | `rtl/trim_search.sv`, `mk/logic.mk` | trim search logic and its d_cosim build |
 | `layout/`, `mk/layout.mk` | Magic Tcl of the drawn core (bias_mirror, vcii) on shared row procs (`units.tcl`) |
 | `benches/` | ngspice decks run by `signoff` |
-| `sourwood/`, `tests/` | measurement code (THD, loop gain by Tian's method, pole) and its pytest tests |
+| `sourwood/`, `tests/` | measurement code (THD, loop gain by Tian's method, saturation margins) and its pytest tests |
+| `scripts/results_table.py` | results tables of README and the datasheet from a run's `values.csv` |
+| `signoff/crossings/` | configuration of the crossings, run outside CI by `make crossings` |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `doc/` | datasheet, failures, design review, recorded results |
