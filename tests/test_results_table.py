@@ -22,7 +22,8 @@ def run(values, *extra):
 def rows(stdout):
     table = [line for line in stdout.splitlines() if line.startswith("| ") and "---" not in line]
     return {cells[0]: cells[1:] for cells in
-            ([cell.strip() for cell in line.strip("|").split("|")] for line in table[1:])}
+            ([cell.strip().replace("\x00", "|") for cell in
+              line.replace("\\|", "\x00").strip("|").split("|")] for line in table[1:])}
 
 
 # -----------------------------------------------------------------------------
@@ -35,7 +36,7 @@ def test_worst_values_and_status():
     table = rows(result.stdout)
     assert table["Gain error"] == ["-4 to 4 %", "-3.5 %", "slow, extracted", "met"]
     assert table["Output noise"] == ["at most 250 uV", "260 uV",
-                                     "fast, schematic, extracted vcii", "pending"]
+                                     "fast, schematic, vcii extracted where used", "pending"]
     assert table["Phase margin"] == ["at least 50 deg", "55 deg", "slow, extracted", "met"]
     assert table["Pole shift, stretch"] == ["at most 1 %", "2.2 %", "tt, extracted", "stretch missed"]
     assert table["Model pole error"] == ["at most 5", "", "", "pending"]
@@ -58,6 +59,23 @@ def test_missed_row_outside_pending(tmp_path):
     table = rows(run(str(values)).stdout)
     assert table["Gain error"] == ["-4 to 4 %", "4.5 %", "tt, extracted", "missed"]
     assert table["Phase margin"][3] == "not run"
+
+
+def test_pipes_escaped(tmp_path):
+    limits = tmp_path / "config.toml"
+    limits.write_text('[[spec]]\nname = "gain"\nfigure = "a.b"\nmax = 1\nabout = "|Vo| error (T)"\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ngain,tt,0.5,,extracted\n")
+    result = subprocess.run([sys.executable, SCRIPT, str(limits), str(values), "--pending",
+                             os.path.join(CASES, "pending")], cwd=ROOT, capture_output=True, text=True)
+    assert "| \\|Vo\\| error | at most 1 | 0.5 | tt, extracted | met |" in result.stdout
+    assert rows(result.stdout)["|Vo| error"][0] == "at most 1"
+
+    datasheet = tmp_path / "datasheet.rst"
+    datasheet.write_text(".. results config: begin\n.. results config: end\n")
+    subprocess.run([sys.executable, SCRIPT, str(limits), str(values), "--pending",
+                    os.path.join(CASES, "pending"), "--rst", str(datasheet)], cwd=ROOT, check=True)
+    assert "   * - \\|Vo\\| error\n" in datasheet.read_text()
 
 
 def test_markers_replaced(tmp_path):
