@@ -97,12 +97,15 @@ the device. The table gives the main sizes.
      - Contents
    * - bias_mirror
      - NMOS diode at 250 nA, 100 nA PMOS reference ``vpb``, 100 nA NMOS gate
-       bias ``vgp``; no self-biased loop, so no start-up circuit
+       bias ``vgp`` from a weak 0.5u/40u diode; no self-biased loop, so no
+       start-up circuit
    * - vcii
-     - Y-X: 300 nA tail, bulk-driven pair 48u/4u, mirror 0.5u/20u, M8 and M16
-       4u/2u, M3 and M4 10u/40u, loads M11 and M12 5u/8u. X-Z: 50 nA tail,
-       pair 1.5u/8u with gates at vss, mirror 0.5u/4u, M7 20u/12.5u with an
-       800 nA load
+     - Y-X: 400 nA tail, bulk-driven pair 48u/4u in 12u fingers, mirror
+       0.5u/20u, M8 4u/2u, cascode M16 2u/4u, M3 and M4 10u/40u, loads M11
+       and M12 5u/8u. X-Z: 50 nA tail, pair 1.5u/8u with gates at vss, mirror
+       0.5u/4u, M7 16u/6u with an 800 nA source M15. Z boost: follower MF
+       10u/4u at about 0.5 uA, replica diode MR 0.5u/4u fed with 6 nA, 2 pF
+       cap_cmim holding MF's gate
    * - mux
      - transmission gates 20u and 80u, parking gates on the idle pin, Riso
        rppd 0.5u by 58.65u, sized for Riso + Ron of 30 kOhm at tt
@@ -118,9 +121,13 @@ the device. The table gives the main sizes.
 
 In the channel both comparator inputs sit behind 1 MOhm of rhigh with 2.8 pF
 of cap_cmim. The kickback of the StrongARM then lands on equal capacitors as
-common mode and reaches Z only slowly. A 750 kOhm rhigh from Z to vcm lowers
-the resistance at Z, which lifts the follower's second pole above its
-crossover. It carries no current into Y, so the gain is unchanged.
+common mode and reaches Z only slowly. Every device that sets the margin of
+either VCII loop is inside the vcii cell.
+
+Split devices carry their finger count in the schematic, because the kit's
+PSP model gives a single PMOS finger wider than about 16 um a higher
+threshold (0.464 V for one 48 um finger against 0.345 V for 12 um fingers at
+tt) than the units that the layout draws.
 
 4. Trim sequence
 ================
@@ -145,7 +152,7 @@ the first rising edge after reset release.
      - half inserted, done and sat set, sensor selected
 
 The search takes 18 periods. The trim bench steps the sensor on ``done``.
-The figure shows one trim run at tt on the schematic (``make plots``, which
+The figure shows one trim run at tt (``make plots``, which
 runs ``signoff sim signoff/channel.toml trim --corner tt --samples 0``): the
 trial codes 16, 8, 12, 10 and 11, the comparator enable pulses, and vout at
 R1 = 800 kOhm, 1.6 MOhm and 3.2 MOhm after ``done``.
@@ -157,9 +164,9 @@ R1 = 800 kOhm, 1.6 MOhm and 3.2 MOhm after ``done``.
 
 The output offset before trim is read in the trim bench with zero
 excitation, code 0 and the reference selected (``offset_before_trim_mv``,
-``signoff run signoff/channel.toml``, schematic). It is 1.3 mV at tt,
-4.0 mV at slow and -5.3 mV at fast, and up to 15.3 mV (tt), 21.2 mV (slow) and
-13.0 mV (fast) in magnitude over the 10 mismatch samples. The gain error after
+``signoff run signoff/channel.toml --only spec``, extracted core). It is 3.2 mV at tt, 5.6 mV at slow
+and 2.8 mV at fast with nominal devices, and up to 8.9 mV (tt), 12.3 mV (slow)
+and 7.3 mV (fast) in magnitude over the 10 mismatch samples. The gain error after
 trim is given in section 7.
 
 The drawn core cells have the areas below, as ``signoff run
@@ -176,7 +183,7 @@ capacitors add 3,730 um2.
    * - vcii
      - 9,955.5
    * - bias_mirror
-     - 671
+     - 816.9
 
 Magic extracts no n-well capacitance, so the wells of the bulk-driven inputs
 are estimated from the drawn GDS by ``scripts/well_cap.py`` (``make

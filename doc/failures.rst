@@ -242,6 +242,39 @@ changed a limit.
        runs from both, and the midpoint is the offset. The nominal offset
        is 0 and the threshold moves by 0.01 to 0.1 mV with the held
        decision.
+   * - LVS of the first drawn bias_mirror refused the schematic's ideal
+       wire-load capacitors.
+     - Estimated wire loads cannot be drawn.
+     - A drawn cell loses its wire loads, and its extraction gives them.
+   * - Magic exited 0 after a Tcl error and wrote no GDS.
+     - Magic in batch does not pass on a script error.
+     - The layout rule closes stdin, deletes the GDS first and checks that
+       it exists afterwards.
+   * - LVS saw 16 small rhigh devices in one strip, then DRC reported
+       Rhi.d.
+     - Magic writes an rhigh body only on its poly resistor layer, without
+       EXTBlock and nSD, and ends the salicide block at the body.
+     - ``scripts/mark_rhigh.py`` marks heads and body, grown 0.18 um, and
+       the head contact sits 0.43 um from the body.
+   * - The planted layout fault was reported as not caught.
+     - ``build/layout/vcii.gds`` was still the faulted layout from a hand
+       test of the patch.
+     - ``make layout`` after every hand test of a layout patch.
+   * - A command bench could not name the extracted core's devices.
+     - Extraction renumbers devices, so ``@n.xdut...xm14`` no longer
+       exists.
+     - ``sourwood.headroom`` finds the devices by their nets in the netlist
+       that signoff hands it, and fills them into the deck.
+   * - At the crossing ss, 1.32 V, -20 C, mismatch sample 5 of the trim
+       bench stopped with "timestep too small" at 750.05 us, the first
+       falling clock edge of a firing period, before the comparator moved.
+     - Not found. The stop depends on the seed and on the tolerances:
+       ``chgtol=1e-14`` moved it to sample 10, and trapezoidal integration or
+       a looser reltol passed both samples in a cut-down run.
+     - Not mended. The options stay as verified at the three corners, and
+       the case is listed in ``signoff/pending``. The other nine samples gave
+       gain errors of -2.08 to +1.88 %, deviations up to 3.43 mV and forward
+       bias up to 270 mV.
    * - wrdata wrote one row for a vector named ``c``.
      - ``c`` is ngspice's speed-of-light constant.
      - The probe vectors are named ``va vb vc vd``.

@@ -17,7 +17,7 @@ def main():
     parser = argparse.ArgumentParser(prog="plot_trim")
     parser.add_argument("wave", help="trim_wave.txt written by benches/trim.sp")
     parser.add_argument("png", help="output picture")
-    parser.add_argument("--title", default="trim run, tt, schematic")
+    parser.add_argument("--title", default="trim run, tt, extracted core")
     args = parser.parse_args()
 
     time, (vout, done, enable, *bits) = read_wrdata(args.wave, 8)
