@@ -12,13 +12,20 @@ rclkoff clkoff clk 1k
 .csparam vdd_level = {vdd}
 
 .control
-* successive approximation on the reference
+* successive approximation on the reference, then one last pass in the
+* final state of the logic: code, half inserted, sensor selected
 alter vsel dc = $&vdd_level
 alter vhalf dc = 0
 let code = 0
 let weight = 16
-while weight >= 1
-  let trial = code + weight
+while weight >= 0.5
+  if weight >= 1
+    let trial = code + weight
+  else
+    let trial = code
+    alter vsel dc = 0
+    alter vhalf dc = $&vdd_level
+  end
   let b4 = floor(trial/16)
   let b3 = floor(trial/8) - 2*floor(trial/16)
   let b2 = floor(trial/4) - 2*floor(trial/8)
@@ -35,31 +42,13 @@ while weight >= 1
   alter vt1 dc = $&l1
   alter vt0 dc = $&l0
   op
-  if v(vout) > v(vcmp)
-    let code = trial
+  if weight >= 1
+    if v(vout) > v(vcmp)
+      let code = trial
+    end
   end
   let weight = weight/2
 end
-
-* final state of the logic: code, half inserted, sensor selected
-let b4 = floor(code/16)
-let b3 = floor(code/8) - 2*floor(code/16)
-let b2 = floor(code/4) - 2*floor(code/8)
-let b1 = floor(code/2) - 2*floor(code/4)
-let b0 = code - 2*floor(code/2)
-let l4 = b4*vdd_level
-let l3 = b3*vdd_level
-let l2 = b2*vdd_level
-let l1 = b1*vdd_level
-let l0 = b0*vdd_level
-alter vt4 dc = $&l4
-alter vt3 dc = $&l3
-alter vt2 dc = $&l2
-alter vt1 dc = $&l1
-alter vt0 dc = $&l0
-alter vsel dc = 0
-alter vhalf dc = $&vdd_level
-op
 
 * Stop before any analysis unless the channel converts: the trimmed Rf is
 * within a few percent of the 800 kOhm reference, so |vout - vcm| must lie
