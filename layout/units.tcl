@@ -102,6 +102,13 @@ proc core::snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
+# 0.2 um label square centred on a point
+proc core::label_at {net x y layer} {
+    box values [snap [expr {$x - 0.10}]] [snap [expr {$y - 0.10}]] \
+        [snap [expr {$x + 0.10}]] [snap [expr {$y + 0.10}]]
+    label $net c $layer
+}
+
 proc core::rect {type x1 y1 x2 y2} {
     box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     paint $type
@@ -557,25 +564,20 @@ proc core::draw {cell} {
     set order 1
     foreach net $ports {
         if {![info exists spine($net)]} {error "port $net is not connected"}
-        box values [snap [expr {$spine($net) - 0.10}]] [snap [expr {$label_y($net) - 0.10}]] \
-            [snap [expr {$spine($net) + 0.10}]] [snap [expr {$label_y($net) + 0.10}]]
-        label $net c metal3
+        label_at $net $spine($net) $label_y($net) metal3
         port make $order
         incr order
     }
     foreach net [array names spine] {
         if {$net in $ports} continue
-        box values [snap [expr {$spine($net) - 0.10}]] [snap [expr {$label_y($net) - 0.10}]] \
-            [snap [expr {$spine($net) + 0.10}]] [snap [expr {$label_y($net) + 0.10}]]
-        label $net c metal3
+        label_at $net $spine($net) $label_y($net) metal3
     }
     foreach key [array names stubs] {
         lassign [split $key ,] channel net
         if {[info exists spine($net)]} continue
         set ty $track_y($channel,$net)
         set sx [lindex [lsort -real $stubs($key)] 0]
-        box values [snap [expr {$sx - 0.10}]] [snap [expr {$ty - 0.10}]] [snap [expr {$sx + 0.10}]] [snap [expr {$ty + 0.10}]]
-        label $net c metal2
+        label_at $net $sx $ty metal2
     }
 
     select top cell
