@@ -38,7 +38,7 @@ vrst   rst_n  0 pwl(0 0 250u 0 250.02u {vdd})
 * ----------------------------------------------------------------------------
 * Trim search logic
 * ----------------------------------------------------------------------------
-.model trim_logic d_cosim simulation="$ROOT/build/logic/trim_search.so" delay=100n
+.model trim_logic d_cosim simulation="$ROOT/build/logic/trim_search_cosim.so" delay=100n
 .model logic_in   adc_bridge in_low={0.33*vdd} in_high={0.67*vdd} rise_delay=10n fall_delay=10n
 .model logic_out  dac_bridge out_low=0 out_high={vdd} t_rise=50n t_fall=50n
 

@@ -191,6 +191,11 @@ changed a limit.
    * - vlnggen wrote a hidden ``.so`` for ``trim_search.sv``.
      - vlnggen names its output only for sources ending in ``.v``.
      - The build copies the source to ``build/logic/trim_search.v``.
+   * - ``ngspice vlnggen --top-module ...`` stopped with "unrecognized option".
+     - ngspice reads every flag on its command line as its own.
+     - The wrapper and the search are joined into one
+       ``build/logic/trim_search_cosim.v``, and Verilator takes the
+       uninstantiated wrapper as top.
    * - A failed Verilator build still exited 0.
      - vlnggen does not pass on Verilator's status.
      - The build deletes the object first and checks that it exists after.

@@ -3,24 +3,20 @@
 // =============================================================================
 
 module trim_search (
-  input  logic [2:0] in_vec,
-  output logic [9:0] out_vec
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cmp,
+  output logic [4:0] trim,
+  output logic       half,
+  output logic       sel_ref,
+  output logic       cmp_en,
+  output logic       done,
+  output logic       sat
 );
 
-  // ---------------------------------------------------------------------------
-  // Port map
-  // ---------------------------------------------------------------------------
+  logic sel_sensor;
 
-  logic       clk, rst_n, cmp;
-  logic [4:0] trim;
-  logic       sel_ref, half, cmp_en, done, sat;
-  logic       sel_sensor;
-
-  assign clk     = in_vec[0];
-  assign rst_n   = in_vec[1];
-  assign cmp     = in_vec[2];
   assign sel_ref = ~sel_sensor;
-  assign out_vec = {sat, done, cmp_en, half, sel_ref, trim};
 
   // ---------------------------------------------------------------------------
   // Schedule decode
