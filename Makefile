@@ -15,9 +15,10 @@ comma := ,
 
 .PHONY: all netlist clean test trim trim-sweep blocks plots crossings wells results
 
-all: netlist logic layout
+all: netlist logic model layout
 
 -include mk/logic.mk
+include mk/model.mk
 include mk/rules.mk
 -include mk/layout.mk
 
