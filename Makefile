@@ -13,7 +13,7 @@ export PDK := ihp-sg13g2
 
 comma := ,
 
-.PHONY: all netlist clean test trim trim-sweep blocks plots crossings wells results
+.PHONY: all netlist clean test trim trim-sweep blocks plots crossings wells results logic-bench
 
 all: netlist logic layout
 
@@ -35,6 +35,10 @@ $(BUILD)/netlist/%.spice: xschem/%.sch
 # Main job: one trim run of the whole channel at typical
 trim: all
 	signoff sim signoff/channel.toml trim --corner tt
+
+# Logic bench and reset test on the RTL, as signoff runs them
+logic-bench:
+	python3 -m sourwood.logic --run-dir $(BUILD)/logic_bench
 
 # Recorded bench runs: $(1) output file, $(2) header, $(3) benches
 CORNERS := tt slow fast

@@ -76,8 +76,8 @@ run that covers it.
      - The search schedule was one period short of the logic it described.
      - moderate
      - 18-period schedule, the trim bench steps the sensor on ``done``.
-     - Trim bench (steps on ``done``); the logic bench, which is not built
-       yet and is listed in ``signoff/pending``.
+     - Trim bench (steps on ``done``); row ``logic_bench``, whose bench
+       expects ``done`` in period 17 of every search.
    * - 9
      - Noise and CPU budgets left out M3, M4 and their loads, and planted
        faults on mismatch rows.
@@ -217,8 +217,9 @@ that covers it.
        forms gclk = clk OR NOT cmp_en.
      - Rows ``comparator_firings`` (5 during the search) and
        ``comparator_firings_after_done`` (none) from the transistor
-       transient. The logic bench is not built yet and is listed in
-       ``signoff/pending``.
+       transient. Row ``logic_bench`` checks on the RTL that the enable
+       changes only while clk is high and that the comparator fires 5
+       times per search.
    * - 23
      - Benches depended on more search state than the code.
      - moderate

@@ -78,7 +78,7 @@ Two commands set up a fresh machine and run it, from the project's root, as root
 | Main job: build, then one trim search of the whole channel at the typical corner | `bash .ci/setup && make trim` |
 | Tests: build, pytest, then `signoff run` on every configuration in `signoff/` | `bash .ci/setup && make test` |
 
-`.ci/run` is the second command. In the last recorded run on 8 cores, `signoff run signoff/channel.toml` took 6 min 44 s of wall time (its spec check 387 s) and `signoff run signoff/core.toml` 12 s, after a build of about 1.5 minutes; start a whole CI run (`.ci/run` in a fresh clone with an empty HOME) in the background. One trim run at tt takes about 60 s of CPU on the extracted core (`signoff sim signoff/channel.toml trim --corner tt --samples 0`). Other targets are `make trim-sweep` (all 32 trim codes at each corner, recorded in `doc/results/trim_sweep.txt`) `make blocks` (VCII block benches and the rhigh check, recorded in `doc/results/blocks.txt`), `make layout` (GDS of the drawn core in `build/layout/`) `make layout-plot` (its picture, `doc/plots/core_layout.png`) `make rule-check` (LU.b and the wide-metal spacing rules on the drawn GDS, measured by the project's own script) and `make well-cap` (n-well capacitance of the vcii's bulk-driven inputs, estimated from the GDS).
+`.ci/run` is the second command. In the last recorded run on 8 cores, `signoff run signoff/channel.toml` took 6 min 44 s of wall time (its spec check 387 s) and `signoff run signoff/core.toml` 12 s, after a build of about 1.5 minutes; start a whole CI run (`.ci/run` in a fresh clone with an empty HOME) in the background. One trim run at tt takes about 60 s of CPU on the extracted core (`signoff sim signoff/channel.toml trim --corner tt --samples 0`). Other targets are `make trim-sweep` (all 32 trim codes at each corner, recorded in `doc/results/trim_sweep.txt`) `make blocks` (VCII block benches and the rhigh check, recorded in `doc/results/blocks.txt`), `make layout` (GDS of the drawn core in `build/layout/`) `make layout-plot` (its picture, `doc/plots/core_layout.png`) `make rule-check` (LU.b and the wide-metal spacing rules on the drawn GDS, measured by the project's own script), `make logic-bench` (the Verilator bench and the Icarus reset test of the trim logic, run outside signoff) and `make well-cap` (n-well capacitance of the vcii's bulk-driven inputs, estimated from the GDS).
 
 ## 3. Tools
 
@@ -88,8 +88,8 @@ The project needs these tools on the machine, and `.ci/setup` stops if one is mi
 |---|---|
 | `signoff` | the project's sign-off: runs the benches at every corner and holds each figure to the specification |
 | ngspice 45 with XSPICE, OSDI, d_cosim and `vlnggen` | every simulation |
-| Verilator | builds the trim logic into the shared object that d_cosim loads |
-| Icarus Verilog | the logic's reset test (not written yet) |
+| Verilator | builds the trim logic into the shared object that d_cosim loads, and runs the logic's self-checking bench |
+| Icarus Verilog | the logic's reset test |
 | xschem | netlists the leaf cells with the PDK's xschemrc |
 | Magic | draws the core cells and writes their GDS |
 | KLayout Python module (`$PYTHON_EXE`) | marks rhigh layers in the core GDS and draws its picture |
@@ -109,6 +109,7 @@ The table lists where each part lives.
 | `scripts/rule_check.py`, `mk/rules.mk` | the project's own check of LU.b and wide-metal spacing |
 | `spice/channel.spice` | the channel, hand-written |
 | `rtl/trim_search.sv`, `mk/logic.mk` | trim search logic and its d_cosim build |
+| `benches/logic/` | self-checking Verilator bench, Icarus reset test and behavioural channel model of the trim search |
 | `layout/`, `mk/layout.mk` | Magic Tcl of the drawn core (bias_mirror, vcii) on shared row procs (`units.tcl`) |
 | `benches/` | ngspice decks run by `signoff` |
 | `sourwood/`, `tests/` | measurement code (THD, loop gain by Tian's method, saturation margins) and its pytest tests |
