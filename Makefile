@@ -25,8 +25,10 @@ include mk/rules.mk
 netlist: $(NETLISTS)
 
 # xschem wants a ~/.xschem folder even with an empty HOME, and undo in memory
-# so that parallel jobs do not collide.
-$(BUILD)/netlist/%.spice: xschem/%.sch
+# so that parallel jobs do not collide. The port order of the .subckt line
+# follows the cell's symbol where there is one, so the symbol is a prerequisite.
+.SECONDEXPANSION:
+$(BUILD)/netlist/%.spice: xschem/%.sch $$(wildcard xschem/$$*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $< >$(@D)/$*.log 2>&1
