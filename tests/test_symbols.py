@@ -96,12 +96,19 @@ def test_channel_symbol_includes_channel_spice(placed):
 
 @pytest.mark.parametrize("cell", LEAF_CELLS)
 def test_cell_ports_follow_schematic(tmp_path, cell):
-    # A symbol beside the schematic sets the port order of its .subckt line,
-    # so the cell is netlisted again from a copy without the symbol.
-    copy = tmp_path / f"{cell}.sch"
+    # A symbol beside the schematic sets the port order of the cell's .subckt
+    # line, so the cell is netlisted both with its symbol and from a copy
+    # without it.
+    with_symbol = netlist(os.path.join(SYMBOLS, f"{cell}.sch"), tmp_path / "with_symbol",
+                          "set top_is_subckt 1")
+    copy = tmp_path / "alone" / f"{cell}.sch"
+    copy.parent.mkdir()
     shutil.copy(os.path.join(SYMBOLS, f"{cell}.sch"), copy)
-    alone = netlist(str(copy), tmp_path, "set top_is_subckt 1")
-    assert subckt_ports(read(DEFINITIONS[cell]), cell) == subckt_ports(alone, cell)
+    alone = netlist(str(copy), copy.parent, "set top_is_subckt 1")
+
+    ports = subckt_ports(alone, cell)
+    assert subckt_ports(with_symbol, cell) == ports
+    assert subckt_ports(read(DEFINITIONS[cell]), cell) == ports
 
 
 @pytest.mark.parametrize("cell", LEAF_CELLS)
