@@ -44,8 +44,8 @@ def netlist(schematic, work, *tcl):
     environment = dict(os.environ, HOME=str(work), PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2")
     output = os.path.join(work, os.path.splitext(os.path.basename(schematic))[0] + ".spice")
 
-    # xschem exits 10 after a complete hierarchical netlist, so its status is
-    # not a verdict and the netlist itself is checked
+    # xschem 3.4.7 exits 10 after a complete hierarchical netlist, so the
+    # netlist itself is checked in place of the exit status.
     result = subprocess.run(
         ["xschem", "-n", "-s", "-q", "-x", "--rcfile", XSCHEMRC,
          "--tcl", "; ".join(["set undo_type memory", *tcl]), "-o", str(work), schematic],

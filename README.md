@@ -80,7 +80,73 @@ Two commands set up a fresh machine and run it, from the project's root, as root
 
 `.ci/run` is the second command. In the last recorded run on 8 cores, `signoff run signoff/channel.toml` took 6 min 44 s of wall time (its spec check 387 s) and `signoff run signoff/core.toml` 12 s, after a build of about 1.5 minutes; start a whole CI run (`.ci/run` in a fresh clone with an empty HOME) in the background. One trim run at tt takes about 60 s of CPU on the extracted core (`signoff sim signoff/channel.toml trim --corner tt --samples 0`). Other targets are `make trim-sweep` (all 32 trim codes at each corner, recorded in `doc/results/trim_sweep.txt`) `make blocks` (VCII block benches and the rhigh check, recorded in `doc/results/blocks.txt`), `make layout` (GDS of the drawn core in `build/layout/`) `make layout-plot` (its picture, `doc/plots/core_layout.png`) `make rule-check` (LU.b and the wide-metal spacing rules on the drawn GDS, measured by the project's own script) and `make well-cap` (n-well capacitance of the vcii's bulk-driven inputs, estimated from the GDS).
 
-## 3. Tools
+## 3. Using the channel
+
+The channel is the subcircuit `channel` of `spice/channel.spice`, whose pins are listed in datasheet section 2. The deck below places it on the board load of the benches (`benches/board.inc`) at the typical corner, with R1 = 800 kOhm on an excitation 0.3 V above vcm. The digital inputs hold the state in which the trim search ends at tt (code 11, half inserted, sensor selected, comparator stopped, datasheet section 4). It is run with `ngspice -b` from the project's root after `make netlist`, with `PDK_ROOT` and `PDK` set and the kit's `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit` copied there, which loads the OSDI models and finds the model and standard-cell files.
+
+```spice
+channel at R1 = 800 kOhm, typical corner, trimmed to code 11
+.param vdd = 1.2
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include build/netlist/bias_mirror.spice
+.include build/netlist/vcii.spice
+.include build/netlist/mux.spice
+.include build/netlist/trim_array.spice
+.include build/netlist/comparator.spice
+.include build/netlist/cap_x.spice
+.include spice/channel.spice
+
+* supply, 250 nA bias, vcm and vcmp
+vsupply   vdd_in   0        dc {vdd} pwl(0 0 20u {vdd})
+rsupply   vdd_in   vdd      2
+vground   vss      0        0
+ibench    vdd_bias ibias_in 250n
+vbiasrail vdd_bias 0        {vdd}
+rbench    vdd_bias ibias_in 1g
+rbias     ibias_in ibias    1k
+vcommon   vcm_in   0        0.6
+rcommon   vcm_in   vcm      100
+vlevel    vcmp_in  0        0.3
+rlevel    vcmp_in  vcmp     1k
+
+* excitation, thermistor and reference resistor with their pins
+vexc      exc_in   0        0.9
+rexc      exc_in   exc      100
+rsens     exc      snsr_pin 800k
+csensor   snsr_pin 0        10p
+rref      exc      rref_pin 800k
+cref      rref_pin 0        10p
+
+* digital inputs
+vt4       trim4    0        0
+vt3       trim3    0        {vdd}
+vt2       trim2    0        0
+vt1       trim1    0        {vdd}
+vt0       trim0    0        {vdd}
+vhalf     half     0        {vdd}
+vsel      sel_ref  0        0
+ven       cmp_en   0        0
+vclk      clk      0        0
+
+* channel and the 2 pF ADC sampling capacitor
+xdut vdd vss ibias vcm vcmp snsr_pin rref_pin vout clk cmp_en cmp
++ trim4 trim3 trim2 trim1 trim0 half sel_ref channel
+cadc      vout     0        2p
+
+.control
+set num_threads=1
+op
+print v(vout) v(vcm)
+.endc
+.end
+```
+
+With the schematic netlists it prints v(vout) = 0.3011 V and v(vcm) = 0.6000 V. The symbol `xschem/channel.sym` places the same subcircuit in an xschem schematic, and with `xschem/` on `XSCHEM_LIBRARY_PATH` its netlist includes `spice/channel.spice` in place of a `.subckt` of its own.
+
+## 4. Tools
 
 The project needs these tools on the machine, and `.ci/setup` stops if one is missing:
 
@@ -90,7 +156,7 @@ The project needs these tools on the machine, and `.ci/setup` stops if one is mi
 | ngspice 45 with XSPICE, OSDI, d_cosim and `vlnggen` | every simulation |
 | Verilator | builds the trim logic into the shared object that d_cosim loads |
 | Icarus Verilog | the logic's reset test (not written yet) |
-| xschem | netlists the leaf cells with the PDK's xschemrc |
+| xschem | netlists the leaf cells with the PDK's xschemrc, and the schematic of the symbol test |
 | Magic | draws the core cells and writes their GDS |
 | KLayout Python module (`$PYTHON_EXE`) | marks rhigh layers in the core GDS and draws its picture |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models, xschem symbols and standard cells |
@@ -98,21 +164,27 @@ The project needs these tools on the machine, and `.ci/setup` stops if one is mi
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of this release candidate, and SIGNOFF FAIL means that a check failed outside that list.
 
-## 4. Layout of the project
+## 5. Layout of the project
 
 The table lists where each part lives.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: bias_mirror, vcii, mux, trim_array, comparator, cap_x |
+| `xschem/` | leaf cells: bias_mirror, vcii, mux, trim_array, comparator, cap_x (`CELL.sch`) with their symbols (`CELL.sym`) |
+| `xschem/channel.sym` | symbol of the channel, netlisted as an include of `spice/channel.spice` |
 | `scripts/` | generator of the regular trim array schematic (`gen_trim_array.py`) |
 | `scripts/rule_check.py`, `mk/rules.mk` | the project's own check of LU.b and wide-metal spacing |
 | `spice/channel.spice` | the channel, hand-written |
 | `rtl/trim_search.sv`, `mk/logic.mk` | trim search logic and its d_cosim build |
 | `layout/`, `mk/layout.mk` | Magic Tcl of the drawn core (bias_mirror, vcii) on shared row procs (`units.tcl`) |
 | `benches/` | ngspice decks run by `signoff` |
-| `sourwood/`, `tests/` | measurement code (THD, loop gain by Tian's method, saturation margins) and its pytest tests |
+| `sourwood/`, `tests/` | measurement code (THD, loop gain by Tian's method, saturation margins), netlist readers and their pytest tests |
+| `tests/test_symbols.py`, `tests/cases/symbols.sch` | check of every symbol's pins against the `.subckt` that it calls |
 | `scripts/results_table.py` | results tables of README and the datasheet from a run's `values.csv` |
 | `signoff/crossings/` | configuration of the crossings, run outside CI by `make crossings` |
 | `signoff/` | configuration, the locked limits and the pending list |
 | `doc/` | datasheet, failures, design review, recorded results |
+
+## 6. License
+
+The project is licensed under the Apache License 2.0, given in `LICENSE`.
