@@ -29,6 +29,8 @@ cload    z        0        2p
 xbias    vdd vss ibias vpb vgp bias_mirror
 xdut     vdd vss y y x z z vcm vpb vgp vcii
 
+.csparam vdd_level = {vdd}
+
 .control
 set noaskquit
 set num_threads=1
@@ -62,5 +64,9 @@ foreach point 800k 3200k
   wrdata model_z_$point v(z) v(x)
   alter iload acmag = 0
 end
+
+* follower range, X swept across the supply
+dc vforce 0 $&vdd_level 2m
+wrdata model_range v(x) v(z) i(vforce)
 .endc
 .end

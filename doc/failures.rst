@@ -283,3 +283,40 @@ changed a limit.
    * - wrdata wrote one row for a vector named ``c``.
      - ``c`` is ngspice's speed-of-light constant.
      - The probe vectors are named ``va vb vc vd``.
+   * - ``make model-sweeps`` recorded the tables of the last corner only.
+     - Each ``signoff sim`` empties its run folder, so the slow run removed
+       the tt tables before they were copied.
+     - The target copies each corner's tables before the next corner runs.
+   * - The sensor-fault bench found no vector ``xdut.xcore.y``.
+     - The channel joins the core's ports y and ys on its own net, so Y is
+       ``xdut.y``; X is inside the core, ``xdut.xcore.x``.
+     - The bench probes ``xdut.y`` and ``xdut.xcore.x``.
+
+3. Model
+========
+
+The failures below were in the Verilog-A model of the VCII and its sweeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The model channel's pole was 13.8 % below the transistor channel's at
+       tt (9.29 against 10.78 kHz) with alpha, beta, r_y, r_x, C_x, r_z,
+       L_y and L_z alone.
+     - Alpha and beta of the VCII alone each lag by about 3.3 degrees at
+       10 kHz, and alpha peaks by 2 % there. A flat alpha and beta leave
+       that phase out of the integrator loop, which moves the pole by 13 %.
+     - Alpha and beta each pass through a fitted roll-off
+       (1 + s tz)/(1 + s t1 + (s t2)^2). The pole error is +0.26 % at tt,
+       +0.20 % at slow and +0.45 % at fast (model bench).
+   * - The held-code window at slow was 35 K while the held code was
+       already 3.8 % off at the search temperature.
+     - The temperature sweep held the transistor channel's code. The model
+       reads one step differently at slow, so the sweep measured that step
+       as well as the drift.
+     - The sweep holds the code of the model's own search at the corner
+       temperature. The window is 16.0 K at slow.

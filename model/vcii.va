@@ -23,6 +23,11 @@ module vcii_va (y, x, z, ref, vss);
   parameter real r_z      = 1e3    from [0:inf);
   parameter real L_z      = 0.0;
 
+  // X compliance: the sink falls short by i_knee at x_low, e-fold per v_knee
+  parameter real i_knee   = 10e-9  from (0:inf);
+  parameter real x_low    = 0.0;
+  parameter real v_knee   = 0.04   from (0:inf);
+
   // Roll-off of the two loops, (1 + s*tz) / (1 + s*t1 + (s*t2)^2)
   parameter real tz_alpha = 0.0;
   parameter real t1_alpha = 0.0    from [0:inf);
@@ -44,8 +49,9 @@ module vcii_va (y, x, z, ref, vss);
     I(beta_out)  <+ V(beta_out) + t1_beta * V(beta_rate) + t2_beta * t2_beta * ddt(V(beta_rate))
                     - beta * (I(port_y) + tz_beta * ddt(I(port_y)));
 
-    // X sinks that current, with r_x parallel C_x
-    I(port_x) <+ V(beta_out) + V(x, ref) / r_x + C_x * ddt(V(x, ref));
+    // X sinks that current, with r_x parallel C_x, down to its compliance
+    I(port_x) <+ V(beta_out) + V(x, ref) / r_x + C_x * ddt(V(x, ref))
+                 - i_knee * limexp((x_low - V(x, vss)) / v_knee);
 
     // alpha times V_X, rolled off
     I(alpha_rate) <+ V(alpha_rate) - ddt(V(alpha_out));

@@ -110,6 +110,14 @@ def limit_text(spec):
     return f"at most {spec['max']:g} {unit}".strip()
 
 
+# What a row's figure comes from, by its bench, where it is not the circuit
+SOURCES = {
+    "model": "Verilog-A model against {netlist}",
+    "logic": "RTL",
+    "flow": "routed logic of the stock flow",
+}
+
+
 def table_rows(rows, values, pending, drawn=()):
     """(description, limit, worst, where, status) for each row.
 
@@ -128,6 +136,9 @@ def table_rows(rows, values, pending, drawn=()):
         value, where, netlist = worst(found, spec)
         if netlist == "schematic" and drawn and drawn != ["every cell"]:
             netlist = "schematic, " + " and ".join(drawn) + " extracted where used"
+        bench = spec["figure"].partition(".")[0]
+        if bench in SOURCES:
+            netlist = SOURCES[bench].format(netlist=netlist)
         met = margin(value, spec) >= 0
         if spec.get("stretch"):
             status = "stretch met" if met else "stretch missed"

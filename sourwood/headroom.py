@@ -6,9 +6,8 @@ import argparse
 import os
 import re
 import subprocess
-import sys
 
-from sourwood.post import report
+from sourwood.post import command_bench
 
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
@@ -164,12 +163,7 @@ def main():
             raise HeadroomError("the log holds no r_x_mohm")
         yield "r_x_mohm", float(r_x[0].split("=")[1])
 
-    try:
-        report("sourwood.headroom", figures)
-    except KeyError as error:
-        print(f"sourwood.headroom: {error} is not set; run it as a signoff command bench",
-              file=sys.stderr)
-        sys.exit(1)
+    command_bench("sourwood.headroom", figures)
 
 
 if __name__ == "__main__":

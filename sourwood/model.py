@@ -7,25 +7,28 @@ import math
 import os
 import re
 import subprocess
-import sys
 
 import numpy as np
 
 from sourwood.measure import read_wrdata
-from sourwood.post import report
+from sourwood.post import command_bench
 
 # Resistances and low-frequency gains are read at F_LOW, reactances at the
 # filter pole, where they move it.
 F_LOW  = 10.0
 F_POLE = 10e3
 
+# Shortfall of the X sink that marks its compliance
+I_KNEE = 10e-9
+
 # Bench load at Z (benches/model_vcii.sp)
 R_LOAD = 800e3
 C_LOAD = 2e-12
 
-# Operating points and their sensor values; benches/model_vcii.sp holds X
-# and Z at 0.30 V and 0.525 V for them
+# Operating points, their sensor values and the X level at which
+# benches/model_vcii.sp holds X for them
 POINTS = {"800k": "800k", "3200k": "3.2meg"}
+LEVELS = {"800k": 0.30, "3200k": 0.525}
 
 OSDI_MODULE = "vcii_va"
 
@@ -88,6 +91,50 @@ def roll_off(freq, transfer):
     return tz, t1, 0.0
 
 
+def compliance_fit(v_x, i_x, v_op, r_x):
+    """(x_low, v_knee, r_x) of the X sink's compliance from a DC sweep of X.
+
+    i_x is the current into X with no current into Y. The shortfall is the
+    current below the line through the operating point v_op with slope
+    1/r_x. x_low is the X level, below v_op, where the shortfall reaches
+    I_KNEE, and v_knee is the voltage over which it grows e-fold, from the
+    level where it reaches 10 I_KNEE. The returned r_x leaves out the slope
+    of that exponential at v_op, which the model adds back itself, and the
+    line takes the returned r_x.
+    """
+    v_x = np.asarray(v_x, dtype=float)
+    i_x = np.asarray(i_x, dtype=float)
+    if v_x.size < 3 or np.any(np.diff(v_x) <= 0):
+        raise ModelError("the X sweep must rise")
+    if not v_x[0] < v_op < v_x[-1]:
+        raise ModelError(f"the X sweep does not hold the operating point {v_op:g} V")
+    current_op = np.interp(v_op, v_x, i_x)
+
+    def level(shortfall, current):
+        below = np.nonzero((v_x < v_op) & (shortfall >= current))[0]
+        if below.size == 0:
+            raise ModelError(f"the X sink never falls {current * 1e9:g} nA short in the sweep")
+        k = below[-1]
+        if shortfall[k + 1] >= current:
+            raise ModelError("the X sink shortfall does not rise toward low X")
+        fraction = (current - shortfall[k + 1]) / (shortfall[k] - shortfall[k + 1])
+        return v_x[k + 1] + fraction * (v_x[k] - v_x[k + 1])
+
+    # The line's slope leaves out the tail, so the fit is repeated with the
+    # slope that it gives; four passes settle it to well under 0.1 mV.
+    conductance = 1 / r_x
+    for _ in range(4):
+        shortfall = current_op + (v_x - v_op) * conductance - i_x
+        x_low = level(shortfall, I_KNEE)
+        v_knee = (x_low - level(shortfall, 10 * I_KNEE)) / math.log(10)
+        if v_knee <= 0:
+            raise ModelError("the X sink shortfall does not grow toward low X")
+        conductance = 1 / r_x - I_KNEE / v_knee * math.exp((x_low - v_op) / v_knee)
+        if conductance <= 0:
+            raise ModelError("the compliance tail takes all of the X conductance")
+    return x_low, v_knee, 1 / conductance
+
+
 def terminal_responses(y_run, x_run, z_run, r_load=R_LOAD, c_load=C_LOAD):
     """Frequency responses of the VCII terminals from the three probe runs.
 
@@ -128,8 +175,11 @@ def terminal_responses(y_run, x_run, z_run, r_load=R_LOAD, c_load=C_LOAD):
     return freq, {"z_y": z_y, "beta": beta, "y_x": y_x, "alpha": alpha, "z_z": z_z}
 
 
-def parameters(y_run, x_run, z_run, r_load=R_LOAD, c_load=C_LOAD):
-    """Model parameters in SI units from the three probe runs.
+def parameters(y_run, x_run, z_run, range_run, v_op, r_load=R_LOAD, c_load=C_LOAD):
+    """Model parameters in SI units from the three probe runs and the X sweep.
+
+    range_run is (sweep, [v_x, v_z, i_force]) of the DC sweep of X, and v_op
+    the X level of the probe runs.
 
     alpha and beta are the real parts at F_LOW. r_y, r_z and the conductance
     1/r_x are real parts at F_LOW. L_y and L_z are the reactances of Y and Z
@@ -139,6 +189,8 @@ def parameters(y_run, x_run, z_run, r_load=R_LOAD, c_load=C_LOAD):
     freq, response = terminal_responses(y_run, x_run, z_run, r_load, c_load)
     r_y, l_y = series_fit(freq, response["z_y"])
     r_x, c_x = shunt_fit(freq, response["y_x"])
+    v_x, _, i_force = range_run[1]
+    x_low, v_knee, r_x = compliance_fit(v_x, -np.asarray(i_force), v_op, r_x)
     r_z, l_z = series_fit(freq, response["z_z"])
     tz_alpha, t1_alpha, t2_alpha = roll_off(freq, response["alpha"])
     tz_beta, t1_beta, t2_beta = roll_off(freq, response["beta"])
@@ -151,6 +203,8 @@ def parameters(y_run, x_run, z_run, r_load=R_LOAD, c_load=C_LOAD):
         "C_x": c_x,
         "r_z": r_z,
         "L_z": l_z,
+        "x_low": x_low,
+        "v_knee": v_knee,
         "tz_alpha": tz_alpha,
         "t1_alpha": t1_alpha,
         "t2_alpha": t2_alpha,
@@ -225,18 +279,22 @@ def model_subckt(params, osdi_path):
     ])
 
 
-def trim_block(code, half):
-    """Control lines that set the final code and half step, sensor selected."""
+def trim_alters(code, half):
+    """Control lines that set a code and the half step, sensor selected."""
     if not 0 <= code <= 31 or code != int(code):
         raise ModelError(f"trim code {code} is not a 5-bit code")
-    lines = ["vclkoff clkoff 0 0", "rclkoff clkoff clk 1k", ".csparam vdd_level = {vdd}",
-             ".control", "alter vsel dc = 0"]
+    lines = ["alter vsel dc = 0"]
     for bit in range(5):
         level = "$&vdd_level" if int(code) >> bit & 1 else "0"
         lines.append(f"alter vt{bit} dc = {level}")
     lines.append(f"alter vhalf dc = {'$&vdd_level' if half else '0'}")
-    lines.append(".endc")
-    return "\n".join(lines)
+    return lines
+
+
+def trim_block(code, half):
+    """Deck lines that hold the comparator clock and set the final code and half step."""
+    return "\n".join(["vclkoff clkoff 0 0", "rclkoff clkoff clk 1k", ".csparam vdd_level = {vdd}",
+                      ".control", *trim_alters(code, half), ".endc"])
 
 
 def fill(template, header, netlist, values):
@@ -330,7 +388,8 @@ def main():
             for probe, count in (("y", 3), ("x", 3), ("z", 2)):
                 runs.append(read_wrdata(os.path.join(run_dir, f"model_{probe}_{point}"), count,
                                         complex_values=True))
-            params[point] = parameters(*runs)
+            range_run = read_wrdata(os.path.join(run_dir, "model_range"), 3)
+            params[point] = parameters(*runs, range_run, LEVELS[point])
 
         # transistor channel, DC trim search then AC
         log = simulate(run_dir, "transistor_channel", fill(channel_template, header, netlist_path, {
@@ -356,7 +415,7 @@ def main():
         # figures
         units = {"alpha": ("", 1), "beta": ("", 1), "r_y": ("_kohm", 1e-3), "L_y": ("_mh", 1e3),
                  "r_x": ("_mohm", 1e-6), "C_x": ("_ff", 1e15), "r_z": ("_kohm", 1e-3),
-                 "L_z": ("_mh", 1e3), "tz_alpha": ("_us", 1e6), "tz_beta": ("_us", 1e6), "t1_alpha": ("_us", 1e6), "t2_alpha": ("_us", 1e6),
+                 "L_z": ("_mh", 1e3), "x_low": ("_v", 1), "v_knee": ("_mv", 1e3), "tz_alpha": ("_us", 1e6), "tz_beta": ("_us", 1e6), "t1_alpha": ("_us", 1e6), "t2_alpha": ("_us", 1e6),
                  "t1_beta": ("_us", 1e6), "t2_beta": ("_us", 1e6)}
         for point in POINTS:
             tail = "" if point == "800k" else "_3200k"
@@ -372,12 +431,7 @@ def main():
         yield "model_pole_3200k_khz", model["3200k"] / 1e3
         yield "pole_error_3200k_pct", pole_error_pct(model["3200k"], transistor["3200k"])
 
-    try:
-        report("sourwood.model", figures)
-    except KeyError as error:
-        print(f"sourwood.model: {error} is not set; run it as a signoff command bench",
-              file=sys.stderr)
-        sys.exit(1)
+    command_bench("sourwood.model", figures)
 
 
 if __name__ == "__main__":

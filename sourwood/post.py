@@ -26,3 +26,12 @@ def report(program, figures):
         print(f"{program}: {error}", file=sys.stderr)
         sys.exit(1)
     print("\n".join(lines))
+
+
+def command_bench(program, figures):
+    """report() for a signoff command bench, which reads its run from the environment."""
+    try:
+        report(program, figures)
+    except KeyError as error:
+        print(f"{program}: {error} is not set; run it as a signoff command bench", file=sys.stderr)
+        sys.exit(1)

@@ -15,8 +15,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from sourwood.measure import read_wrdata  # noqa: E402
-from sourwood.model import (C_LOAD, R_LOAD, ModelError,  # noqa: E402
-                            model_subckt, parameters, pole_error_pct, pole_hz, printed,
+from sourwood.model import (C_LOAD, I_KNEE, R_LOAD, ModelError,  # noqa: E402
+                            compliance_fit, model_subckt, parameters, pole_error_pct, pole_hz, printed,
                             replace_subckt, roll_off, series_fit, shunt_fit, terminal_responses,
                             trim_block, value_at)
 
@@ -26,9 +26,21 @@ R_FORCE = 1e3
 
 KNOWN = {
     "alpha": 0.97, "beta": 0.94, "r_y": 7.5e3, "L_y": 0.04, "r_x": 150e6, "C_x": 70e-15,
-    "r_z": 4.8e3, "L_z": 0.12, "tz_alpha": 0.0, "t1_alpha": 0.9e-6, "t2_alpha": 2.3e-6,
-    "tz_beta": 0.8e-6, "t1_beta": 2.5e-6, "t2_beta": 0.0,
+    "r_z": 4.8e3, "L_z": 0.12, "x_low": 0.13, "v_knee": 0.035, "tz_alpha": 0.0,
+    "t1_alpha": 0.9e-6, "t2_alpha": 2.3e-6, "tz_beta": 0.8e-6, "t1_beta": 2.5e-6, "t2_beta": 0.0,
 }
+V_OP = 0.3
+SWEEP = np.arange(0, 1.2001, 0.002)
+
+
+def tail(p, v):
+    return I_KNEE * np.exp((p["x_low"] - v) / p["v_knee"])
+
+
+def range_run(p):
+    """DC sweep of X on a model VCII: current into X, its sink short by the tail."""
+    i_x = (SWEEP - 0.6) / p["r_x"] - tail(p, SWEEP)
+    return SWEEP, [SWEEP, p["alpha"] * SWEEP, -i_x]
 
 
 def transfer(gain, tz, t1, t2, s=S):
@@ -38,7 +50,7 @@ def transfer(gain, tz, t1, t2, s=S):
 def probe_runs(p, s=S):
     """The three runs of benches/model_vcii.sp on a VCII that follows the model exactly."""
     z_y = p["r_y"] + s * p["L_y"]
-    y_x = 1 / p["r_x"] + s * p["C_x"]
+    y_x = 1 / p["r_x"] + tail(p, V_OP) / p["v_knee"] + s * p["C_x"]
     z_z = p["r_z"] + s * p["L_z"]
     alpha = transfer(p["alpha"], p["tz_alpha"], p["t1_alpha"], p["t2_alpha"], s)
     beta = transfer(p["beta"], p["tz_beta"], p["t1_beta"], p["t2_beta"], s)
@@ -110,7 +122,7 @@ def test_roll_off_refuses_a_lead():
 
 def test_parameters_recover_a_known_vcii():
     # The roll-off is read against F_LOW, not DC, which costs under 1 %.
-    found = parameters(*probe_runs(KNOWN))
+    found = parameters(*probe_runs(KNOWN), range_run(KNOWN), V_OP)
     assert set(found) == set(KNOWN)
     for name, value in KNOWN.items():
         assert found[name] == pytest.approx(value, rel=0.01, abs=1e-12), name
@@ -119,13 +131,31 @@ def test_parameters_recover_a_known_vcii():
 def test_parameters_take_alpha_behind_the_load():
     # Without the de-embedding, alpha would read r_load/(r_load + r_z) low.
     heavy = dict(KNOWN, r_z=80e3)
-    assert parameters(*probe_runs(heavy))["alpha"] == pytest.approx(0.97, rel=1e-6)
+    found = parameters(*probe_runs(heavy), range_run(heavy), V_OP)
+    assert found["alpha"] == pytest.approx(0.97, rel=1e-6)
 
 
 def test_parameters_refuse_mismatched_runs():
     y_run, x_run, z_run = probe_runs(KNOWN)
     with pytest.raises(ModelError):
         terminal_responses(y_run, (x_run[0][:-1], [v[:-1] for v in x_run[1]]), z_run)
+
+
+def test_compliance_fit_gives_level_knee_and_r_x():
+    total = 1 / KNOWN["r_x"] + tail(KNOWN, V_OP) / KNOWN["v_knee"]
+    sweep, (_, _, i_force) = range_run(KNOWN)
+    x_low, v_knee, r_x = compliance_fit(sweep, -i_force, V_OP, 1 / total)
+    assert x_low == pytest.approx(0.13, abs=1e-3)
+    assert v_knee == pytest.approx(0.035, rel=0.01)
+    assert r_x == pytest.approx(150e6, rel=0.01)
+
+
+def test_compliance_fit_refuses_a_sweep_without_a_knee():
+    sweep = np.arange(0, 1.2001, 0.002)
+    with pytest.raises(ModelError):
+        compliance_fit(sweep, (sweep - 0.6) / 150e6, V_OP, 150e6)
+    with pytest.raises(ModelError):
+        compliance_fit(sweep[::-1], (sweep - 0.6) / 150e6, V_OP, 150e6)
 
 
 # -----------------------------------------------------------------------------
@@ -222,9 +252,10 @@ def test_compiled_model_returns_its_own_parameters(tmp_path):
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                             text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    for point in ("800k", "3200k"):
+    sweep = read_wrdata(tmp_path / "model_range", 3)
+    for point, level in (("800k", 0.3), ("3200k", 0.525)):
         runs = [read_wrdata(tmp_path / f"model_{probe}_{point}", count, complex_values=True)
                 for probe, count in (("y", 3), ("x", 3), ("z", 2))]
-        found = parameters(*runs)
+        found = parameters(*runs, sweep, level)
         for name, value in KNOWN.items():
             assert found[name] == pytest.approx(value, rel=0.01, abs=1e-12), (point, name)

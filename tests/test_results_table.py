@@ -61,6 +61,14 @@ def test_missed_row_outside_pending(tmp_path):
     assert table["Phase margin"][3] == "not run"
 
 
+def test_model_row_names_the_model(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nmodel,fast,-1.5,,extracted\n")
+    table = rows(run(str(values)).stdout)
+    assert table["Model pole error"] == ["at most 5", "-1.5",
+                                         "fast, Verilog-A model against extracted", "met"]
+
+
 def test_pipes_escaped(tmp_path):
     limits = tmp_path / "config.toml"
     limits.write_text('[[spec]]\nname = "gain"\nfigure = "a.b"\nmax = 1\nabout = "|Vo| error (T)"\n')
