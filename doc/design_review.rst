@@ -205,9 +205,11 @@ that covers it.
    * - 21
      - A resistive r_y and r_z cannot track the pole within 5 %.
      - serious
-     - Not in this release. The Verilog-A model is listed in
-       ``signoff/pending``.
-     - Row ``model_pole`` (pending).
+     - The model adds L_y and L_z, fitted at 10 kHz, and a roll-off of alpha
+       and beta, because the VCII alone shows a reactance at Y and Z and a
+       lag of alpha and beta there.
+     - Row ``model_pole`` (+0.26 % at tt, +0.20 % at slow, +0.45 % at fast
+       in ``make model-bench``).
    * - 22
      - With the idle comparator held in reset, an enable that falls while
        clk is low passes a runt evaluate pulse, which can flip the latch as
