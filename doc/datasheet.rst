@@ -988,8 +988,11 @@ The benches ``trim_sweep``, ``vcii_dc``, ``vcii_loop``, ``rhigh_check``,
 ``loop_wells``, ``model_sweeps``, ``power_blocks`` and ``sensor_faults`` feed
 no row. Make targets run them and record their results in ``doc/results/``.
 
-Four planted faults are ``[[fault]]`` entries. Each is a patch that signoff
+Five planted faults are ``[[fault]]`` entries. Each is a patch that signoff
 applies to a copy of the project, and each must make the named check fail.
+``vcii_mirror_ratio`` is a listed miss in ``signoff/pending``. Its slip moves
+the trim code so far that the DC search at slow finds no code, and a stopped
+run does not count as a catch (``doc/failures.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -1003,7 +1006,11 @@ applies to a copy of the project, and each must make the named check fail.
    * - ``vcii_mirror_ratio.patch``
      - M4 20u wide, twice M3, in the vcii schematic and layout, which moves
        the model bench's beta to about 2.4
-     - row ``pole``
+     - row ``pole`` (listed miss)
+   * - ``vcii_mirror_length.patch``
+     - M9 and M10 2 um long instead of 20 um in the vcii schematic and
+       layout, which moves the model bench's r_y from 8.0 to 24.5 kOhm at tt
+     - row ``pole_shift``
    * - ``vcii_well_to_vdd.patch`` (``signoff/core.toml``)
      - one unit of M6 with its well tied to vdd instead of x, in the layout
      - LVS of the core

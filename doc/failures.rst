@@ -287,6 +287,17 @@ changed a limit.
      - Each ``signoff sim`` empties its run folder, so the slow run removed
        the tt tables before they were copied.
      - The target copies each corner's tables before the next corner runs.
+   * - The planted fault ``vcii_mirror_ratio`` (M4 twice M3) was reported
+       as not caught.
+     - The slip moves the trim code ten to fifteen steps down (11 to 1 at
+       tt). The code at slow is 3, so the DC trim search there finds no code
+       that converts and the pole bench stops, and a stopped run does not
+       count as a catch. Widening M12 and M16 along with M4 still moved the
+       code from 11 to 5 at tt and stopped the search at slow.
+     - The fault stays as a listed miss in ``signoff/pending``. The fault
+       ``vcii_mirror_length`` (M9 and M10 2 um long) moves r_y from 8.0 to
+       24.5 kOhm at tt, keeps every corner trimming, and is caught by the
+       pole shift row (3.88 % at tt, 4.79 % at fast).
    * - The sensor-fault bench found no vector ``xdut.xcore.y``.
      - The channel joins the core's ports y and ys on its own net, so Y is
        ``xdut.y``; X is inside the core, ``xdut.xcore.x``.
