@@ -146,7 +146,8 @@ def table_rows(rows, values, pending, drawn=()):
             status = "met"
         else:
             status = "pending" if name in pending else "missed"
-        lines.append((description, limit_text(spec), f"{value:.4g} {spec.get('unit', '')}".strip(),
+        shown = f"{value:.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+        lines.append((description, limit_text(spec), f"{shown} {spec.get('unit', '')}".strip(),
                       f"{where}, {netlist}", status))
     return lines
 

@@ -69,6 +69,13 @@ def test_model_row_names_the_model(tmp_path):
                                          "fast, Verilog-A model against extracted", "met"]
 
 
+def test_large_values_keep_their_digits(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nmargin,tt,49998.37,deg,extracted\n")
+    table = rows(run(str(values)).stdout)
+    assert table["Phase margin"][1] == "49998 deg"
+
+
 def test_pipes_escaped(tmp_path):
     limits = tmp_path / "config.toml"
     limits.write_text('[[spec]]\nname = "gain"\nfigure = "a.b"\nmax = 1\nabout = "|Vo| error (T)"\n')
