@@ -850,9 +850,11 @@ and the model channel's AC at the same code and half step, and compares the
 sweep holds the transistor channel's code and steps R1 from 400 kOhm to
 25.6 MOhm, four steps to an octave. The deviation from (Rref/R1)*Vexc stays
 within 12 mV from 566 kOhm upward at tt and fast, and from 476 kOhm at slow.
-Below that, vout runs into vss. From 800 kOhm to 3.2 MOhm the largest
+Below that, X falls under its compliance level x_low and vout flattens
+toward vss. From 800 kOhm to 3.2 MOhm the largest
 deviation is 5.1 mV at tt, 11.5 mV at slow and 8.4 mV at fast, and the pole
-stays within 2.5 % of its value at 800 kOhm.
+moves by at most 2.4 % (tt), 1.1 % (slow) and 2.6 % (fast) from its value
+at 800 kOhm.
 
 .. image:: plots/sensor_transfer.png
 
