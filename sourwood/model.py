@@ -358,6 +358,29 @@ def channel_poles(run_dir, suffix):
     return poles
 
 
+def vcii_parameters(run_dir, header, netlist_path, vcii_deck):
+    """Model parameters at each level from the VCII-alone probe deck."""
+    title, _, body = vcii_deck.partition("\n")
+    simulate(run_dir, "model_vcii", f"{title}\n.include {header}\n.include {netlist_path}\n{body}")
+    range_run = read_wrdata(os.path.join(run_dir, "model_range"), 3)
+    params = {}
+    for point in POINTS:
+        runs = [read_wrdata(os.path.join(run_dir, f"model_{probe}_{point}"), count, complex_values=True)
+                for probe, count in (("y", 3), ("x", 3), ("z", 2))]
+        params[point] = parameters(*runs, range_run, LEVELS[point])
+    return params
+
+
+def model_netlists(run_dir, netlist, params, osdi):
+    """Paths of the netlists with the vcii replaced by the model, one for each level."""
+    paths = {}
+    for point in POINTS:
+        paths[point] = os.path.join(run_dir, f"model_netlist_{point}.spice")
+        with open(paths[point], "w") as file:
+            file.write(replace_subckt(netlist, "vcii", model_subckt(params[point], osdi)))
+    return paths
+
+
 def main():
     parser = argparse.ArgumentParser(prog="sourwood.model")
     parser.add_argument("--vcii", default="benches/model_vcii.sp", help="VCII-alone probe deck")
@@ -380,16 +403,8 @@ def main():
             netlist = file.read()
 
         # VCII alone at both levels
-        title, _, body = vcii_deck.partition("\n")
-        simulate(run_dir, "model_vcii", f"{title}\n.include {header}\n.include {netlist_path}\n{body}")
-        params = {}
-        for point in POINTS:
-            runs = []
-            for probe, count in (("y", 3), ("x", 3), ("z", 2)):
-                runs.append(read_wrdata(os.path.join(run_dir, f"model_{probe}_{point}"), count,
-                                        complex_values=True))
-            range_run = read_wrdata(os.path.join(run_dir, "model_range"), 3)
-            params[point] = parameters(*runs, range_run, LEVELS[point])
+        params = vcii_parameters(run_dir, header, netlist_path, vcii_deck)
+        netlists = model_netlists(run_dir, netlist, params, osdi)
 
         # transistor channel, DC trim search then AC
         log = simulate(run_dir, "transistor_channel", fill(channel_template, header, netlist_path, {
@@ -403,10 +418,7 @@ def main():
         # model channel at the same code and half step, one level each
         model = {}
         for point, sensor in POINTS.items():
-            model_netlist = os.path.join(run_dir, f"model_netlist_{point}.spice")
-            with open(model_netlist, "w") as file:
-                file.write(replace_subckt(netlist, "vcii", model_subckt(params[point], osdi)))
-            simulate(run_dir, f"model_channel_{point}", fill(channel_template, header, model_netlist, {
+            simulate(run_dir, f"model_channel_{point}", fill(channel_template, header, netlists[point], {
                 "TRIM": trim_block(code, half), "SENSORS": sensor}))
             model.update(channel_poles(run_dir, "model"))
         if set(transistor) != set(POINTS) or set(model) != set(POINTS):

@@ -6,9 +6,8 @@ import argparse
 import os
 
 from sourwood.measure import read_wrdata
-from sourwood.model import (LEVELS, POINTS, ModelError, fill, model_subckt, parameters,
-                            pole_error_pct, pole_hz, printed, replace_subckt, simulate, trim_alters,
-                            trim_block)
+from sourwood.model import (LEVELS, POINTS, ModelError, fill, model_netlists, pole_error_pct,
+                            pole_hz, printed, simulate, trim_alters, trim_block, vcii_parameters)
 from sourwood.post import command_bench
 
 VCM        = 0.6
@@ -129,18 +128,8 @@ def main():
             netlist = file.read()
 
         # parameters from the VCII alone
-        title, _, body = texts["vcii"].partition("\n")
-        simulate(run_dir, "model_vcii", f"{title}\n.include {header}\n.include {netlist_path}\n{body}")
-        sweep = read_wrdata(os.path.join(run_dir, "model_range"), 3)
-        params, netlists = {}, {}
-        for point in POINTS:
-            runs = [read_wrdata(os.path.join(run_dir, f"model_{probe}_{point}"), count,
-                                complex_values=True)
-                    for probe, count in (("y", 3), ("x", 3), ("z", 2))]
-            params[point] = parameters(*runs, sweep, LEVELS[point])
-            netlists[point] = os.path.join(run_dir, f"model_netlist_{point}.spice")
-            with open(netlists[point], "w") as file:
-                file.write(replace_subckt(netlist, "vcii", model_subckt(params[point], osdi)))
+        params = vcii_parameters(run_dir, header, netlist_path, texts["vcii"])
+        netlists = model_netlists(run_dir, netlist, params, osdi)
 
         # held state from the transistor channel's DC trim search
         log = simulate(run_dir, "transistor_channel", fill(texts["channel"], header, netlist_path, {
@@ -216,9 +205,7 @@ def main():
                 file.write(f"{temp:6g} {searched:13d} {searched_error:18.3f} {held_error:14.3f}\n")
 
         # transistor channel at both ends of the code sweep, against the model
-        ends = {}
-        for value in (0, 31):
-            ends[value] = f"code{value}h0"
+        ends = {value: f"code{value}h0" for value in (0, 31)}
         lines = []
         for value, tag in ends.items():
             lines += point_lines(tag, trim_alters(value, 0))

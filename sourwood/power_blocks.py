@@ -5,8 +5,8 @@
 import argparse
 import os
 import re
-import subprocess
 
+from sourwood.model import simulate
 from sourwood.post import command_bench
 
 CORE = "channel_core"
@@ -122,16 +122,8 @@ def main():
             template = file.read()
         with open(args.channel) as file:
             channel, groups = metered(file.read())
-        path = os.path.join(run_dir, "power_blocks.sp")
-        with open(path, "w") as file:
-            file.write(deck(template, channel, os.environ["SIGNOFF_HEADER"],
-                            os.environ["SIGNOFF_NETLIST"], groups))
-        result = subprocess.run(["ngspice", "-b", path], cwd=run_dir, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        with open(os.path.join(run_dir, "power_blocks.log"), "w") as file:
-            file.write(log)
-        if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
-            raise PowerError(f"ngspice failed, see {path} and power_blocks.log")
+        log = simulate(run_dir, "power_blocks", deck(template, channel, os.environ["SIGNOFF_HEADER"],
+                                                     os.environ["SIGNOFF_NETLIST"], groups))
         names = ["power_uw"] + [f"{group}_na" for group in sorted(groups)]
         values = figures_of(log, names)
         for name in names:
