@@ -331,3 +331,34 @@ The failures below were in the Verilog-A model of the VCII and its sweeps.
        as well as the drift.
      - The sweep holds the code of the model's own search at the corner
        temperature. The window is 16.0 K at slow.
+
+4. Stock flow
+=============
+
+The failures below were met while the stock OpenROAD flow of the trim logic
+was set up (``flow/``, ``sourwood/flow.py``). Each fix is recorded beside the
+setting in those files. They were not rerun one by one for this note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Symptom
+     - Cause
+     - Fix
+   * - The filled design broke the kit's rule M1.b.
+     - The platform's decap cells.
+     - ``FILL_CELLS`` holds the plain fillers sg13g2_fill_1 and
+       sg13g2_fill_2 only.
+   * - Clock-tree buffers broke the Liberty fanout limit.
+     - The kit's Liberty limits every output to a fanout of 8, tree buffers
+       too.
+     - ``CTS_CLUSTER_SIZE`` is 8.
+   * - Detailed routing was slow.
+     - The platform's own tracks miss the cells' pin grid (0.48 um sites,
+       rows of nine 0.42 um tracks).
+     - ``flow/make_tracks.tcl`` lays the tracks on that grid, which cuts
+       detailed routing to about a third of the time.
+   * - yosys-abc hung.
+     - A long TMPDIR with TERM unset or dumb.
+     - ``sourwood/flow.py`` runs the flow with TMPDIR=/tmp.
