@@ -350,10 +350,6 @@ setting in those files. They were not rerun one by one for this note.
      - The platform's decap cells.
      - ``FILL_CELLS`` holds the plain fillers sg13g2_fill_1 and
        sg13g2_fill_2 only.
-   * - Clock-tree buffers broke the Liberty fanout limit.
-     - The kit's Liberty limits every output to a fanout of 8, tree buffers
-       too.
-     - ``CTS_CLUSTER_SIZE`` is 8.
    * - Detailed routing was slow.
      - The platform's own tracks miss the cells' pin grid (0.48 um sites,
        rows of nine 0.42 um tracks).
