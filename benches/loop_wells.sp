@@ -8,8 +8,8 @@ loop gains with estimated n-well capacitance at the bulk-driven inputs
 * the zero-bias estimate that scripts/well_cap.py prints for the drawn GDS.
 cwell_ys  ys     0 78f
 cwell_vcm vcm    0 65.7f
-cwell_zs  zs     0 24.3f
-cwell_x   xdut.x 0 22.5f
+cwell_zs  zs     0 26.7f
+cwell_x   xdut.x 0 24.2f
 
 .include benches/loop.inc
 .end

@@ -256,3 +256,10 @@ that covers it.
      - ``make wells`` runs the loop bench once with the zero-bias well
        estimate of ``scripts/well_cap.py`` at each bulk-driven input.
      - ``doc/results/wells.txt``.
+   * - 29
+     - Pole shift 3.08 % at typical devices, 1.32 V and 85 C, which no
+       locked corner covered.
+     - serious
+     - X-Z tail doubled to 100 nA, its pair and mirror widened to keep their
+       levels.
+     - Row ``pole_shift_hot``; fault ``vcii_tail_length``.

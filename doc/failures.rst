@@ -154,6 +154,24 @@ table gives the symptom, the cause and the fix.
      - Every split device carries its finger count in the schematic (M1 and
        M2 ng = 4), MN2 is 0.5u/40u so that vgp lifts the tail back, and MT1
        is 4u/4u. The extracted pole shift is 2.97 % at fast.
+   * - The pole shift reached 3.08 % at typical devices, 1.32 V and 85 C
+       (10.85 kHz at 800 kOhm, 11.18 kHz at 3.2 MOhm, extracted core),
+       against the 3 % row, while the locked corners read at most 2.79 %.
+       The shift grew with supply and temperature at typical process.
+     - The X-Z follower crossed over at 88 to 97 kHz (tt, loop bench). Its
+       finite bandwidth lifts the -3 dB point, and the lift follows M7's
+       current, which carries the 375 nA that Z sinks through Rf at
+       800 kOhm but only 94 nA at 3.2 MOhm.
+     - MT2 1u/4u for a 100 nA tail, the pair M5 and M6 3u/8u so that it
+       keeps its current density and t2 its level, and the mirror M13 and
+       M14 1u/4u so that n2 keeps its level. The X-Z crossover is 151 to
+       167 kHz at tt, and the shift 1.66 % at that point and at most
+       1.84 % at tt, slow and fast (extracted core, ``signoff sim``). Not
+       kept: MT2 alone (1.09 %, but 277 mV of forward bias in the trim run
+       and 321 mV for 7 ns at the sampler reset, slow), with the pair 2u/8u
+       (0.97 %, 267 and 309 mV), and with the pair 3u/8u on the old mirror
+       (0.77 %, but the saturation margin fell from -8.0 to -12.7 mV at tt
+       and from -4.0 to -27.0 mV at slow).
 
 2. Benches and tools
 ====================
@@ -276,13 +294,26 @@ changed a limit.
      - Not found. The stop depends on the seed and on the tolerances:
        ``chgtol=1e-14`` moved it to sample 10, and trapezoidal integration or
        a looser reltol passed both samples in a cut-down run.
-     - Not mended. The options stay as verified at the three corners, and
-       the case is listed in ``signoff/pending``. The other nine samples gave
-       gain errors of -2.08 to +1.88 %, deviations up to 3.43 mV and forward
-       bias up to 270 mV.
+     - Not mended. The options stay as verified at the three corners. The
+       other nine samples gave gain errors of -2.08 to +1.88 %, deviations up
+       to 3.43 mV and forward bias up to 270 mV. With the 100 nA X-Z tail all
+       ten samples run at that crossing (``make crossings``,
+       ``doc/results/crossings.txt``), so the case is no longer listed.
    * - wrdata wrote one row for a vector named ``c``.
      - ``c`` is ngspice's speed-of-light constant.
      - The probe vectors are named ``va vb vc vd``.
+   * - A whole CI run of a revision that did not land (the VCII drawn for
+       both polarities) failed the rows function (-9.80 %) and
+       trim_code_agreement (-5) at fast. The trim bench's logic ended on
+       code 23 where its DC search found 28.
+     - Not found. Code 23 is the search with its second decision (bit 3,
+       vout 27 mV above vcmp) read low and every other decision right. One
+       ``signoff sim`` run and 134 direct runs of that revision's deck at
+       fast, with the tolerances, the time step, libm's code paths, the
+       solver threads and the Verilator build varied, all ended on code 28.
+     - None. That revision was set aside. The logic and the comparator are
+       the same in this channel, so a trim code that differs from the DC
+       search at fast in a later run is to be read against this case.
    * - ``make model-sweeps`` recorded the tables of the last corner only.
      - Each ``signoff sim`` empties its run folder, so the slow run removed
        the tt tables before they were copied.
@@ -297,7 +328,8 @@ changed a limit.
      - The fault stays as a listed miss in ``signoff/pending``. The fault
        ``vcii_mirror_length`` (M9 and M10 2 um long) moves r_y from 8.0 to
        24.5 kOhm at tt, keeps every corner trimming, and is caught by the
-       pole shift row (3.88 % at tt, 4.79 % at fast).
+       pole shift row (3.03 % at tt, 3.78 % at fast with the 100 nA X-Z
+       tail, extracted core).
    * - The sensor-fault bench found no vector ``xdut.xcore.y``.
      - The channel joins the core's ports y and ys on its own net, so Y is
        ``xdut.y``; X is inside the core, ``xdut.xcore.x``.

@@ -24,11 +24,11 @@ core::device     M11   pmos  5     8     2      y    vpb  vdd  vdd
 core::device     M12   pmos  5     8     2      x    vpb  vdd  vdd
 
 # X-Z voltage follower
-core::device     MT2   pmos  0.5   4     1      t2   vpb  vdd  vdd
-core::device     M5    pmos  1.5   8     2      n2   vss  t2   zs
-core::device     M6    pmos  1.5   8     2      o2   vss  t2   x
-core::device     M13   nmos  0.5   4     2      n2   n2   vss  vss
-core::device     M14   nmos  0.5   4     2      o2   n2   vss  vss
+core::device     MT2   pmos  1     4     1      t2   vpb  vdd  vdd
+core::device     M5    pmos  3     8     2      n2   vss  t2   zs
+core::device     M6    pmos  3     8     2      o2   vss  t2   x
+core::device     M13   nmos  1     4     2      n2   n2   vss  vss
+core::device     M14   nmos  1     4     2      o2   n2   vss  vss
 core::device     M7    nmos  16    6     2      z    o2   vss  vss
 core::device     M15   pmos  8     4     2      z    vpb  vdd  vdd
 
@@ -43,7 +43,7 @@ core::capacitor  CG    36    36    vg   vss
 
 # row-end dummies of the bulk-driven pairs, shorted to vdd
 core::device     DYX   pmos  24    4     2      vdd  vdd  vdd  vdd
-core::device     DXZ   pmos  1.5   8     2      vdd  vdd  vdd  vdd
+core::device     DXZ   pmos  3     8     2      vdd  vdd  vdd  vdd
 
 # -----------------------------------------------------------------------------
 # Placement, bottom row first

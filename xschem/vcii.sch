@@ -154,23 +154,23 @@ N 2100 -400 2100 -350 {lab=vdd}
 N 2100 -290 2100 0 {lab=z}
 N 2100 0 2100 30 {lab=z}
 N 2100 90 2100 260 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -320 0 0 {name=MT2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -320 0 0 {name=MT2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1640 -320 0 0 {name=l14 sig_type=std_logic lab=vpb}
 N 1680 -320 1680 -350 {lab=vdd}
-T {0.5u/4u  50 nA tail, low bulk gm} 1750 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -160 0 1 {name=M5 l=8u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1.5u/8u  bulk-driven feedback input} 1350 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -160 0 0 {name=M6 l=8u w=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u/4u  100 nA tail, copy of MP0} 1750 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -160 0 1 {name=M5 l=8u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3u/8u  bulk-driven feedback input, 33 nA/um keeps t2 low} 1350 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -160 0 0 {name=M6 l=8u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1780 -160 1840 -160 {lab=x}
 C {lab_pin.sym} 1840 -160 0 1 {name=l15 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1680 -120 3 0 {name=l16 sig_type=std_logic lab=vss}
-T {1.5u/8u  bulk-driven input from X} 1800 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 1 {name=M13 l=4u w=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3u/8u  bulk-driven input from X} 1800 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 60 0 1 {name=M13 l=4u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1580 60 1580 90 {lab=vss}
-T {0.5u/4u  mirror diode} 1400 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 0 0 {name=M14 l=4u w=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1u/4u  mirror diode, n2 low for M5} 1400 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 0 0 {name=M14 l=4u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1780 60 1780 90 {lab=vss}
-T {0.5u/4u  mirror output} 1870 35 0 0 0.2 0.2 {}
+T {1u/4u  mirror output} 1870 35 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2080 -320 0 0 {name=M15 l=4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2060 -320 0 0 {name=l17 sig_type=std_logic lab=vpb}
 N 2100 -320 2100 -350 {lab=vdd}
